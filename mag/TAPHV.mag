@@ -1,0 +1,44 @@
+magic
+tech ihp-sg13g2
+timestamp 1797786008
+<< checkpaint >>
+rect -1062 -798 1110 1581
+rect -1000 -1024 1048 -798
+<< nwell >>
+rect -62 202 110 581
+<< hvpsubdiff >>
+rect 0 8 48 15
+rect 0 -8 16 8
+rect 32 -8 48 8
+rect 0 -15 48 -8
+<< hvnsubdiff >>
+rect 0 512 48 519
+rect 0 496 16 512
+rect 32 496 48 512
+rect 0 489 48 496
+<< hvpsubdiffcont >>
+rect 16 -8 32 8
+<< hvnsubdiffcont >>
+rect 16 496 32 512
+<< metal1 >>
+rect 0 512 48 528
+rect 0 496 16 512
+rect 32 496 48 512
+rect 0 480 48 496
+rect 0 8 48 24
+rect 0 -8 16 8
+rect 32 -8 48 8
+rect 0 -24 48 -8
+<< labels >>
+flabel metal1 0 480 48 528 0 FreeSans 128 0 0 0 VDDH
+port 1 nsew power bidirectional
+flabel metal1 0 -24 48 24 0 FreeSans 128 0 0 0 VSS
+port 2 nsew ground bidirectional
+<< properties >>
+string FIXED_BBOX 0 0 48 504
+string LEFclass CORE WELLTAP
+string LEFsite HVSite
+string LEFsymmetry X Y
+string MASKHINTS_PSD -62 -18 110 18 -62 202 110 474
+string MASKHINTS_THKOX -62 -42 110 546
+<< end >>
