@@ -8,7 +8,7 @@ SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/tulsync.lef build/lef/tulsync_site.lef
 
-.PHONY: all spice gds lef views test clean
+.PHONY: all spice gds lef views tap-pitch test clean
 .DELETE_ON_ERROR:
 
 all: spice gds lef
@@ -39,11 +39,15 @@ $(LEF) &: $(CELLS:%=mag/%.mag) scripts/lef.tcl
 views: $(LEF)
 	cp $(LEF) lef/
 
-test:
+# the template's tap pitch against the kit's latch-up rules
+tap-pitch: $(GDS)
+	tclsh study/tap_pitch/pitch.tcl build/study/tap_pitch 79 84
+
+test: all
 	tclsh tests/all.tcl
-	signoff run signoff/tulsync.toml
-	@echo "signoff/pending:"
-	@cat signoff/pending
+	$(MAKE) --no-print-directory tap-pitch
+	@signoff run signoff/tulsync.toml; verdict=$$?; \
+	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; exit $$verdict
 
 clean:
 	rm -rf build

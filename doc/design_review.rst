@@ -1,0 +1,89 @@
+Design review
+=============
+
+The table holds every failing case found in reviews of the plan, with its
+severity, the fix, and the test or run that covers it. A case whose test or run
+does not exist yet is marked open, and its part is a row of signoff/pending.
+
+Findings of the first review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - With VDDL and A at 0 V, the low latch node of a shifter floats between
+       an off PMOS and an off NMOS, rises within a millisecond at ss and sf,
+       125 C, and both outputs end low with tens of microamperes from VDDH.
+     - high
+     - Weak keepers MK1 and MK2 on the latch nodes, identical in both
+       shifters. The standby bench judges the DC operating point and a 1 s
+       transient, and a row bounds the standby current.
+     - open: the rows lslc_x1_standby_hold, lslc_x1_standby_current and their
+       LSCONV_X1 twins, the sf and fs standby study, and the fault that
+       removes MK1, all pending until the shifters exist.
+   * - R2
+     - Ramping VDDH with VDDL at 0 V leaves both latch nodes high enough that
+       X and X_N are both low and the output stage conducts.
+     - high
+     - The latch must power up into a valid complementary state at every
+       corner. Unequal keepers are one means, and the sizing study settles it.
+     - open: the rows lslc_x1_powerup and lsconv_x1_powerup with 30 mismatch
+       samples at -40 C and 125 C, and the sf and fs power-up study.
+   * - R3
+     - With the wide pull-ups gated from the pins, the delay to X_N depends on
+       the load on X, which no Liberty table can express.
+     - medium
+     - The pull-ups and keepers are gated from the first stages of two-stage
+       output buffers, whose load is fixed inside the cell.
+     - open: the arcs check on both outputs, and the sizing-study run of A to
+       X_N with X unloaded and at the largest table load (under 5% apart).
+   * - R4
+     - No corner paired the lowest VDDL with the highest VDDH, so the slow
+       Liberty was 13% fast for the shifters.
+     - medium
+     - The corner slow_1p08V_3p60V_125C for every cell, the block timed at
+       both slow corners, and the minimum-VDDL row at VDDH 3.6 V, -40 C and
+       125 C.
+     - open: the liberty and arcs checks at slow_1p08V_3p60V_125C wait for
+       Liberty, and the rows lslc_x1_vddl_min and lsconv_x1_vddl_min wait for
+       the shifters. The corner is in the locked limits and in
+       signoff/tulsync.toml.
+   * - R5
+     - A tap every 40 sites leaves no room for flip-flops and synchronisers,
+       and two shifters in one gap leave a piece of VDDH NWell untied.
+     - high
+     - Each shifter ties both pieces of its cut VDDH band. The tap pitch is 80
+       sites, derived in the row template from LU.a and LU.b, and cells wider
+       than 79 sites carry their own ties.
+     - ``make tap-pitch`` in CI (no LU.a violation with 79 sites between taps,
+       one with 84), and signoff's drc and abutment checks of every cell. Open:
+       the routed block with two abutted shifters in one row.
+   * - R6
+     - The flow buffers a 1.2 V input port with BUFHV_X2, whose threshold is
+       near 1.5 V, so the shifter never sees a 1 and the buffer conducts.
+     - high
+     - No input port is buffered, VDDL-level nets are dont_touch, and the
+       project's domain check fails when such a net has any other load or
+       driver.
+     - open: the domain check, its tests and the fault that buffers such a
+       net come with the block.
+   * - R7
+     - Characterising the flip-flops with 7 by 7 constraint tables takes longer
+       than CI allows.
+     - high
+     - Constraint tables of 3 by 3, bisection to 1% from the neighbour's
+       result, and all table points of a cell and corner in one ngspice run.
+     - open: the characterisation step times that CI prints.
+   * - R8
+     - The leakage-swap fault touches the Liberty writer and would rebuild
+       every table at every corner inside signoff's run.
+     - high
+     - Measurements go to build/char, and the Liberty writer reads only them.
+     - open: the time of the faults check in CI, once the writer exists.
