@@ -29,8 +29,9 @@ Findings of the first review
        LSCONV_X1 twins, the sf and fs standby study, and the fault that
        removes MK1, all pending until the shifters exist.
    * - R2
-     - Ramping VDDH with VDDL at 0 V leaves both latch nodes high enough that
-       X and X_N are both low and the output stage conducts.
+     - Ramping VDDH with VDDL at 0 V leaves lat_n near mid-rail, so X_N is
+       undefined and the output stage conducts. The review states both outputs
+       near 0 V, but in the plan's topology X follows lat, which was at 3.3 V.
      - high
      - The latch must power up into a valid complementary state at every
        corner. Unequal keepers are one means, and the sizing study settles it.
@@ -87,3 +88,63 @@ Findings of the first review
      - high
      - Measurements go to build/char, and the Liberty writer reads only them.
      - open: the time of the faults check in CI, once the writer exists.
+
+Cases of the second review
+--------------------------
+
+The second review read the plan and the specification without simulating.
+Cases 1 and 3 were run on a trial sizing of the conventional latch, which is
+not the cell. The decks, the circuit and every figure are in
+study/review/README.md, runs case1 and case3.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - 2.1
+     - A short pulse on A discharges lat_n and ends before lat switches, and a
+       keeper gated from its own node then holds both latch nodes low while A
+       is valid. In the conventional latch trial no such state stuck: all 64
+       runs of run case1 ended valid, because MP2 (69.6 uA) overpowers MK1
+       (7.5 uA). In LSLC_X1 the pull-up of lat_n after the pulse is the
+       long-L MPW2 alone, so the case may hold there.
+     - high for LSLC_X1
+     - Decided by the LSLC_X1 sizing. Gating MK1 from lat and MK2 from lat_n
+       releases the keeper, and in the trial it cost 32% to 70% of delay.
+     - open: a sweep of pulse widths on A from both settled states, ending in
+       a valid state, in the LSLC_X1 benches (library:check:short_pulse).
+   * - 2.2
+     - The hold and power-up rows judge X and X_N as a pair, but LSCONV_X1
+       has only X and SYNC2HV_X1 only Q, so a latch left in neither state
+       reads as valid.
+     - high
+     - For a cell without both outputs, the standby and power-up benches judge
+       the inner pair lat_b and lat_nb of the extracted netlist, labelled in
+       the layout's top cell.
+     - open: the LSCONV_X1 and SYNC2HV_X1 benches (library:check:inner_pair).
+   * - 2.3
+     - No Liberty corner would hold the shifter if it were slowest at ss,
+       VDDL 1.08 V, VDDH 3.6 V and -40 C. In the trial it is not: at 1.08 V
+       the hot shifter is 1.46 times (tPLH) and 1.43 times (tPHL) slower than
+       the cold one. Cold is slower only below about 1.0 V, at 0.97 V by 1.29
+       and 1.35 times, inside the minimum-VDDL row, which runs at -40 C.
+     - none in the trial
+     - None for the trial sizing. The comparison is repeated on the sized
+       shifters.
+     - run case3 for the trial. Open: the same comparison in the sizing study
+       (library:study:cold_corner).
+   * - 2.4
+     - tapcell.tcl places TAPHV columns before the cells, so a cell wider than
+       the gap between two taps, which the synchronisers are expected to be,
+       has no legal site.
+     - high, from stage C
+     - Cells wider than 79 sites carry their own ties and go into rows that
+       the platform leaves free of tap columns, with their neighbours tied
+       within LU.a and LU.b. The row template states the rule.
+     - open: the platform's tapcell.tcl and the stage C block
+       (library:block:tap_free_rows).
