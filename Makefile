@@ -1,4 +1,8 @@
 CELLS := INVHV_X1 BUFHV_X2 TAPHV FILLHV_1
+TIMED := INVHV_X1 BUFHV_X2
+CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C
+TYPICAL := typ_1p20V_3p30V_25C
+
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 # The environment may name another kit in PDK, which the kit's xschemrc would follow.
@@ -7,15 +11,23 @@ XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tc
 SPICE := $(CELLS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/tulsync.lef build/lef/tulsync_site.lef
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
+LIBERTY := $(CORNERS:%=build/lib/tulsync_%.lib)
+VERILOG := build/verilog/tulsync.v
+DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 
-.PHONY: all spice gds lef views tap-pitch test clean
+.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views tap-pitch test clean
 .DELETE_ON_ERROR:
 
-all: spice gds lef
+all: spice gds lef liberty verilog datasheets
 
 spice: $(SPICE)
 gds: $(GDS)
 lef: $(LEF)
+extracted: $(EXTRACTED)
+liberty: $(LIBERTY)
+verilog: $(VERILOG)
+datasheets: $(DATASHEETS)
 
 # schematic netlists
 build/spice/%.spice: xschem/%.sch xschem/%.sym
@@ -35,9 +47,44 @@ $(LEF) &: $(CELLS:%=mag/%.mag) scripts/lef.tcl
 	CELLS="$(CELLS)" $(MAGIC) scripts/lef.tcl < /dev/null > build/lef/lef.log 2>&1
 	@test -s build/lef/tulsync.lef || { echo "LEF was not written; see build/lef/lef.log"; exit 1; }
 
-# committed views, renewed from build
-views: $(LEF)
+# The netlists that signoff simulates. One extraction at a time, since each run of signoff renews its own folder.
+$(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(SPICE) signoff/tulsync.toml
+	signoff extract signoff/tulsync.toml $(CELLS)
+
+# characterisation, one ngspice run for each cell and corner
+define characterised
+build/char/$(1)/$(2).tcl: build/extracted/$(1).spice char/$(1).tcl char/grid.tcl scripts/characterize.tcl scripts/waves.tcl scripts/numbers.tcl scripts/corners.tcl signoff/tulsync.limits.toml
+	tclsh scripts/characterize.tcl $(1) $(2)
+endef
+$(foreach cell,$(TIMED),$(foreach corner,$(CORNERS),$(eval $(call characterised,$(cell),$(corner)))))
+char: $(foreach cell,$(TIMED),$(CORNERS:%=build/char/$(cell)/%.tcl))
+
+# Liberty from the measurements alone
+define written
+build/lib/tulsync_$(1).lib: $(TIMED:%=build/char/%/$(1).tcl) $(CELLS:%=char/%.tcl) lef/tulsync.lef scripts/liberty.tcl scripts/corners.tcl scripts/pins.tcl scripts/numbers.tcl
+	CELLS="$(CELLS)" tclsh scripts/liberty.tcl $(1) $$@
+endef
+$(foreach corner,$(CORNERS),$(eval $(call written,$(corner))))
+
+# The committed Liberty written again from build/char alone, without remaking anything before it, as the
+# leakage fault's build needs.
+liberty-over-committed:
+	for corner in $(CORNERS); do CELLS="$(CELLS)" tclsh scripts/liberty.tcl $$corner lib/tulsync_$$corner.lib || exit 1; done
+
+# Verilog and datasheets come from the committed Liberty and LEF, the views that users get.
+$(VERILOG): lib/tulsync_$(TYPICAL).lib scripts/verilog.tcl scripts/libparse.tcl
+	tclsh scripts/verilog.tcl lib/tulsync_$(TYPICAL).lib $@
+
+$(DATASHEETS) &: $(CORNERS:%=lib/tulsync_%.lib) lef/tulsync.lef scripts/datasheet.tcl scripts/libparse.tcl scripts/pins.tcl scripts/numbers.tcl
+	tclsh scripts/datasheet.tcl build/datasheets lef/tulsync.lef $(CORNERS:%=lib/tulsync_%.lib)
+
+# committed views, renewed from build in dependency order
+views: $(LEF) $(LIBERTY)
 	cp $(LEF) lef/
+	cp $(LIBERTY) lib/
+	$(MAKE) --no-print-directory verilog datasheets
+	cp $(VERILOG) verilog/
+	cp $(DATASHEETS) doc/datasheets/
 
 # the template's tap pitch against the kit's latch-up rules
 tap-pitch: $(GDS)

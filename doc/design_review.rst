@@ -81,13 +81,18 @@ Findings of the first review
      - high
      - Constraint tables of 3 by 3, bisection to 1% from the neighbour's
        result, and all table points of a cell and corner in one ngspice run.
-     - open: the characterisation step times that CI prints.
+     - The step times that CI prints. The four stage A cells took 2 min 6 s
+       on two cores (doc/characterisation.rst). Open: the flip-flops, timed on
+       two cores before stage B is sized.
    * - R8
      - The leakage-swap fault touches the Liberty writer and would rebuild
        every table at every corner inside signoff's run.
      - high
      - Measurements go to build/char, and the Liberty writer reads only them.
-     - open: the time of the faults check in CI, once the writer exists.
+     - The fault leakage_states_swapped, whose build rewrites the three
+       Liberty files from build/char. Its faults check took 4 to 7 s in
+       ``signoff run signoff/tulsync.toml``, caught by the arcs item
+       INVHV_X1/typ_1p20V_3p30V_25C/leakage/A.
 
 Cases of the second review
 --------------------------

@@ -1,3 +1,5 @@
+source [file join [file dirname [file normalize [info script]]] numbers.tcl]
+
 set site_width 480
 set m1_pitch 420
 set m2_offset 240
@@ -7,7 +9,7 @@ set narrow 105
 set wide 145
 
 proc nm {word} {
-    if {![string is double -strict $word]} {
+    if {![is_number $word]} {
         error "not a number: $word"
     }
     return [expr {round($word * 1000)}]

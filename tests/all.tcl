@@ -3,6 +3,8 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 configure -testdir $here -verbose e
+file mkdir [file join $here .. build tests]
+configure -tmpdir [file join $here .. build tests]
 
 # The suite is sourced in one interpreter so that one closing line can count every file.
 proc cleanupTests {args} {}

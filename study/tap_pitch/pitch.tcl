@@ -1,5 +1,5 @@
 set deck $env(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/drc/rule_decks/sg13g2_maximal.drc
-set here [file dirname [file normalize [info script]]]
+set study [file dirname [file normalize [info script]]]
 
 # LU.a violations that the deck's log reports; a log without the rule's line is an error
 proc latchup_count {log} {
@@ -15,9 +15,9 @@ proc latchup_count {log} {
 }
 
 proc run_gap {gap folder} {
-    global deck here
+    global deck study
     set gds [file join $folder gap$gap.gds]
-    exec python3 [file join $here rows.py] build/gds $gds $gap
+    exec python3 [file join $study rows.py] build/gds $gds $gap
     set log [exec klayout -b -r $deck -rd input=[file normalize $gds] -rd topcell=ROWS \
         -rd report=[file normalize [file join $folder gap$gap.lyrdb]] -rd run_mode=flat 2>@1]
     set file [open [file join $folder gap$gap.log] w]

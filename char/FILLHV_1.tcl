@@ -1,0 +1,4 @@
+set settings {
+    supplies {VDDH vdd VSS 0}
+    footprint fill
+}

@@ -1,0 +1,125 @@
+Characterisation
+================
+
+The Liberty files of tulsync come from ngspice runs on the netlists that
+``signoff extract`` writes, build/extracted/CELL.spice, which are the netlists
+that signoff's arcs check simulates again. Three steps make them, each a Tcl
+script that make runs.
+
+=======================  ===============================  ==================================
+step                     reads                            writes
+=======================  ===============================  ==================================
+scripts/characterize.tcl  the extracted netlist, char/     build/char/CELL/CORNER.tcl
+scripts/liberty.tcl       build/char, char/, the LEF       build/lib/tulsync_CORNER.lib
+scripts/verilog.tcl       the committed typical Liberty    build/verilog/tulsync.v
+=======================  ===============================  ==================================
+
+The Liberty writer simulates nothing, so a change to it rebuilds every
+Liberty file in about a second. ``make views`` copies the Liberty files into
+lib/ and then writes the Verilog model and the datasheets from them.
+
+Corners
+-------
+
+The corners are those of the specification's locked limits, which the scripts
+read from signoff/tulsync.limits.toml.
+
+=======================  =======  ======  ======  ======
+corner                   process  VDDH    VDDL    temp
+=======================  =======  ======  ======  ======
+typ_1p20V_3p30V_25C      tt       3.3 V   1.2 V   25 C
+slow_1p08V_3p00V_125C    ss       3.0 V   1.08 V  125 C
+slow_1p08V_3p60V_125C    ss       3.6 V   1.08 V  125 C
+=======================  =======  ======  ======  ======
+
+Each deck loads the kit's cornerMOSlv.lib and cornerMOShv.lib sections of the
+corner's process and sets the corner's temperature.
+
+Tables
+------
+
+Delay, transition and internal energy tables are 7 by 7.
+
+==========================  ===========================================
+index                       values
+==========================  ===========================================
+input transition (ns)       0.02, 0.05, 0.1, 0.2, 0.5, 1, 2
+output load (pF)            0.001, 0.005, 0.01, 0.02, 0.05, 0.1, 0.2
+==========================  ===========================================
+
+The input is a straight ramp from rail to rail that lasts the table's
+transition divided by 0.6, so that it spends the table's transition between
+20% and 80% of its swing. Delays run from 50% of the input's own supply to 50%
+of the output's, and transitions from 20% to 80% of the output swing, as in the
+kit's libraries. Units are ns, pF, pJ, uA and pW.
+
+All 49 points of a cell and corner run in one ngspice process, one transient
+each, changed by alterparam and reset. Each transient drives one rising and
+one falling input edge and gives the circuit 2 ns, five ramp times and 100 ps
+for each fF of load to settle after each. The time step is at most 5 ps, and
+at most a twentieth of the ramp.
+
+Measured figures
+----------------
+
+=====================  ================================================================================
+figure                 definition
+=====================  ================================================================================
+delay, transition      first crossings of the thresholds after the edge starts, linearly interpolated
+internal energy        energy from VDDH over the edge's window, less the standing current at the end of the
+                       window over the same time, less C V2 of the load when the output rises
+input capacitance      charge from the input source over the edge's window, over the input swing, at input
+                       transition 0.05 ns and load 0.001 pF, for the rising and the falling edge
+leakage                DC operating point of each input state at gmin 1e-15, VDDH times its current
+cell leakage           mean of the states
+=====================  ================================================================================
+
+The split of internal energy between a rising and a falling output is a
+convention. The whole load energy C V2 is taken from the rising edge, so both
+tables hold what is left, which at the fastest inputs is slightly negative for
+a falling inverter output. signoff's arcs check judges the sum of the two.
+
+A table point fails the build when ngspice reports an error, when a waveform
+file is missing or garbled, when a threshold is never crossed, and when the
+output is more than 2% of its swing from its rail as the next edge starts.
+Nothing is reported as zero in its place.
+
+Cells without logic
+-------------------
+
+TAPHV and FILLHV_1 have no arcs. Their Liberty cells carry area, their power
+pins, zero leakage, dont_touch and dont_use. In signoff the bench
+benches/rails.sp stands in for the logic and arcs checks. It holds VDDH on
+each cell and bounds the current into VSS to 1 pA by rows of the project's own
+(taphv_rail_current and fillhv_1_rail_current). Magic extracts no well diode,
+so the bench sees a short between the rails but not the diode's leakage.
+
+Verilog
+-------
+
+verilog/tulsync.v holds a functional model of each cell. Each specify delay
+is the cell_rise and cell_fall entry of the typical Liberty at input
+transition 0.1 ns and load 0.01 pF. The test verilog-4 reads both files and
+holds every specify pair to those entries.
+
+Run time
+--------
+
+``taskset -c 0,1 make -j2 char``, from an empty build/char with the extracted
+netlists in place, took 2 min 6 s. Each line below is what characterize.tcl
+printed in that run.
+
+===========  =======================  ========
+cell         corner                   seconds
+===========  =======================  ========
+INVHV_X1     typ_1p20V_3p30V_25C      25.1
+INVHV_X1     slow_1p08V_3p00V_125C    23.8
+INVHV_X1     slow_1p08V_3p60V_125C    28.3
+BUFHV_X2     typ_1p20V_3p30V_25C      49.9
+BUFHV_X2     slow_1p08V_3p00V_125C    49.8
+BUFHV_X2     slow_1p08V_3p60V_125C    47.9
+===========  =======================  ========
+
+CI prints the same lines on every run. The budget for views, characterisation
+and the block is 20 minutes on two cores. The flip-flops, with their constraint
+tables, are timed on two cores before stage B sizes them (review finding R7).

@@ -1,0 +1,17 @@
+kind = "cells"
+
+[[corner]]
+name = "typ"
+process = "tt"
+vdd = 3.3
+params = {vddl = 1.2}
+
+[[spec]]
+name = "row"
+max = 10
+
+[[corner]]
+name = "cold"
+process = "ss"
+vdd = 3.6
+temp = -40

@@ -1,0 +1,1 @@
+cell INVHV_X1 corner {unbalanced

@@ -1,0 +1,4 @@
+library (unclosed) {
+  cell (X) {
+    area : 1;
+}

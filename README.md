@@ -14,10 +14,10 @@ Makefile. The `signoff` command judges the library.
 
 | cell | function | stage | state |
 |---|---|---|---|
-| INVHV_X1 | inverter, Y = !A | A | drawn, DRC and LVS clean |
-| BUFHV_X2 | buffer, X = A | A | drawn, DRC and LVS clean |
-| TAPHV | NWell and substrate tie, one site | A | drawn, DRC and LVS clean |
-| FILLHV_1 | filler, one site | A | drawn, DRC and LVS clean |
+| INVHV_X1 | inverter, Y = !A | A | drawn, characterised at three corners |
+| BUFHV_X2 | buffer, X = A | A | drawn, characterised at three corners |
+| TAPHV | NWell and substrate tie, one site | A | drawn, rails bench |
+| FILLHV_1 | filler, one site | A | drawn, rails bench |
 | LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | to come |
 | LSCONV_X1 | conventional level shifter, X = A | A | to come |
 | TIEHV | tie cell, HI and LO | B | to come |
@@ -36,9 +36,11 @@ Every part not built yet, and every figure not met yet, is a row of
     make          # every view, into build/
     make test     # own tests, the tap-pitch study, then signoff run, then signoff/pending
 
-`make views` copies the LEF just built into `lef/`, where the committed views
-live. A committed view is generated and says so in its first lines, and
-signoff's rebuilt check holds it equal to the one that `make` builds.
+`make views` copies the LEF and Liberty just built into `lef/` and `lib/`,
+then writes the Verilog model and the datasheets from them into `verilog/` and
+`doc/datasheets/`. A committed view is generated and says so in its first
+lines, and signoff's rebuilt check holds it equal to the one that `make`
+builds, Liberty figures within 1%.
 
 ## Views
 
@@ -47,6 +49,11 @@ signoff's rebuilt check holds it equal to the one that `make` builds.
 | schematic netlist | xschem/CELL.sch | xschem -n -s -q -x with the kit's xschemrc | build/spice/CELL.spice |
 | GDS | mag/CELL.mag | scripts/gds.tcl in Magic | build/gds/CELL.gds |
 | LEF | mag/*.mag | scripts/lef.tcl in Magic | build/lef/tulsync.lef, build/lef/tulsync_site.lef, committed in lef/ |
+| extracted netlist | GDS and schematic | signoff extract | build/extracted/CELL.spice |
+| measurements | extracted netlist | scripts/characterize.tcl driving ngspice | build/char/CELL/CORNER.tcl |
+| Liberty | measurements, LEF | scripts/liberty.tcl | build/lib/tulsync_CORNER.lib, committed in lib/ |
+| Verilog | typical Liberty | scripts/verilog.tcl | build/verilog/tulsync.v, committed in verilog/ |
+| datasheets | Liberty, LEF | scripts/datasheet.tcl | build/datasheets/CELL.md, committed in doc/datasheets/ |
 
 DRC, LVS and extraction are not views of the project. `signoff run` performs
 them.
