@@ -1,5 +1,7 @@
 CELLS := INVHV_X1 BUFHV_X2 TAPHV FILLHV_1
 TIMED := INVHV_X1 BUFHV_X2
+# the level shifters, drawn so far as schematics only
+SHIFTERS := LSCONV_X1 LSLC_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C
 TYPICAL := typ_1p20V_3p30V_25C
 
@@ -8,7 +10,7 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 # The environment may name another kit in PDK, which the kit's xschemrc would follow.
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-SPICE := $(CELLS:%=build/spice/%.spice)
+SPICE := $(CELLS:%=build/spice/%.spice) $(SHIFTERS:%=build/spice/%.spice)
 GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/tulsync.lef build/lef/tulsync_site.lef
 EXTRACTED := $(CELLS:%=build/extracted/%.spice)
@@ -48,7 +50,7 @@ $(LEF) &: $(CELLS:%=mag/%.mag) scripts/lef.tcl
 	@test -s build/lef/tulsync.lef || { echo "LEF was not written; see build/lef/lef.log"; exit 1; }
 
 # The netlists that signoff simulates. One extraction at a time, since each run of signoff renews its own folder.
-$(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(SPICE) signoff/tulsync.toml
+$(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(CELLS:%=build/spice/%.spice)
 	signoff extract signoff/tulsync.toml $(CELLS)
 
 # characterisation, one ngspice run for each cell and corner

@@ -25,9 +25,12 @@ Findings of the first review
      - Weak keepers MK1 and MK2 on the latch nodes, identical in both
        shifters. The standby bench judges the DC operating point and a 1 s
        transient, and a row bounds the standby current.
-     - open: the rows lslc_x1_standby_hold, lslc_x1_standby_current and their
-       LSCONV_X1 twins, the sf and fs standby study, and the fault that
-       removes MK1, all pending until the shifters exist.
+     - The benches standby_lslc_x1 and standby_lsconv_x1, met on the
+       schematics at the three locked corners (worst 3.0e-6 % and 0.16 nA in
+       ``signoff run signoff/tulsync.toml --only spec``), the sf and fs study
+       (doc/benches.rst), and the fault keeper_mk1_removed, which the
+       lslc_x1_standby_hold row catches. Open: the same rows on the extracted
+       layouts.
    * - R2
      - Ramping VDDH with VDDL at 0 V leaves lat_n near mid-rail, so X_N is
        undefined and the output stage conducts. The review states both outputs
@@ -35,16 +38,20 @@ Findings of the first review
      - high
      - The latch must power up into a valid complementary state at every
        corner. Unequal keepers are one means, and the sizing study settles it.
-     - open: the rows lslc_x1_powerup and lsconv_x1_powerup with 30 mismatch
-       samples at -40 C and 125 C, and the sf and fs power-up study.
+     - The benches powerup_lslc_x1 and powerup_lsconv_x1, which ramp VDDH in
+       10 ns and in 10 us and judge the inner pair too, met on the schematics
+       with 30 mismatch samples at -40 C and 125 C (worst 1.0e-5 %), and the sf
+       and fs study. The sizing study moved MK2's gate to lat_n for this row
+       (doc/sizing.rst). Open: the same rows on the extracted layouts.
    * - R3
      - With the wide pull-ups gated from the pins, the delay to X_N depends on
        the load on X, which no Liberty table can express.
      - medium
      - The pull-ups and keepers are gated from the first stages of two-stage
        output buffers, whose load is fixed inside the cell.
-     - open: the arcs check on both outputs, and the sizing-study run of A to
-       X_N with X unloaded and at the largest table load (under 5% apart).
+     - The sizing study's compare run: A to X_N moves by at most 0.7% between
+       X unloaded and X at 0.2 pF (doc/sizing.rst). Open: the arcs check on
+       both outputs, once LSLC_X1 is laid out and characterised.
    * - R4
      - No corner paired the lowest VDDL with the highest VDDH, so the slow
        Liberty was 13% fast for the shifters.
@@ -52,10 +59,12 @@ Findings of the first review
      - The corner slow_1p08V_3p60V_125C for every cell, the block timed at
        both slow corners, and the minimum-VDDL row at VDDH 3.6 V, -40 C and
        125 C.
-     - open: the liberty and arcs checks at slow_1p08V_3p60V_125C wait for
-       Liberty, and the rows lslc_x1_vddl_min and lsconv_x1_vddl_min wait for
-       the shifters. The corner is in the locked limits and in
-       signoff/tulsync.toml.
+     - The liberty and arcs checks at slow_1p08V_3p60V_125C for the four
+       cells characterised so far, and the benches vddl_min_lslc_x1 and
+       vddl_min_lsconv_x1, met on the schematics with 30 mismatch samples at
+       -40 C and 125 C (worst 0.765 V and 0.895 V). The sizing study finds
+       0.934 V for LSCONV_X1 at ss, -40 C, where signoff's mismatch rows do
+       not run. Open: the shifters' Liberty and the rows on their layouts.
    * - R5
      - A tap every 40 sites leaves no room for flip-flops and synchronisers,
        and two shifters in one gap leave a piece of VDDH NWell untied.
@@ -98,9 +107,9 @@ Cases of the second review
 --------------------------
 
 The second review read the plan and the specification without simulating.
-Cases 1 and 3 were run on a trial sizing of the conventional latch, which is
-not the cell. The decks, the circuit and every figure are in
-study/review/README.md, runs case1 and case3.
+Cases 1 and 3 were first run on a trial sizing of the conventional latch
+(study/review/README.md, runs case1 and case3) and then on the sized cells in
+the sizing study (doc/sizing.rst).
 
 .. list-table::
    :header-rows: 1
@@ -119,10 +128,12 @@ study/review/README.md, runs case1 and case3.
        (7.5 uA). In LSLC_X1 the pull-up of lat_n after the pulse is the
        long-L MPW2 alone, so the case may hold there.
      - high for LSLC_X1
-     - Decided by the LSLC_X1 sizing. Gating MK1 from lat and MK2 from lat_n
-       releases the keeper, and in the trial it cost 32% to 70% of delay.
-     - open: a sweep of pulse widths on A from both settled states, ending in
-       a valid state, in the LSLC_X1 benches (library:check:short_pulse).
+     - None needed for the sized LSLC_X1. The suggested gating of both keepers
+       from the opposite latch node left power-up invalid in 74 of 90 runs of
+       LSLC_X1 and 78 of 90 of LSCONV_X1, so it was not taken.
+     - The sizing study's pulses run: 16 pulse widths from 20 ps to 5 ns from
+       both states, at tt, 25 C and at slow_1p08V_3p60V_125C, all 64 ending
+       valid with at most 0.18 nA from VDDH (doc/sizing.rst).
    * - 2.2
      - The hold and power-up rows judge X and X_N as a pair, but LSCONV_X1
        has only X and SYNC2HV_X1 only Q, so a latch left in neither state
@@ -131,18 +142,21 @@ study/review/README.md, runs case1 and case3.
      - For a cell without both outputs, the standby and power-up benches judge
        the inner pair lat_b and lat_nb of the extracted netlist, labelled in
        the layout's top cell.
-     - open: the LSCONV_X1 and SYNC2HV_X1 benches (library:check:inner_pair).
+     - The standby and power-up benches of both shifters judge lat_b and
+       lat_nb beside X and X_N (doc/benches.rst), and judge-10 holds the
+       judge to a power-up that looks valid at X alone. Open: SYNC2HV_X1.
    * - 2.3
      - No Liberty corner would hold the shifter if it were slowest at ss,
        VDDL 1.08 V, VDDH 3.6 V and -40 C. In the trial it is not: at 1.08 V
        the hot shifter is 1.46 times (tPLH) and 1.43 times (tPHL) slower than
        the cold one. Cold is slower only below about 1.0 V, at 0.97 V by 1.29
        and 1.35 times, inside the minimum-VDDL row, which runs at -40 C.
-     - none in the trial
-     - None for the trial sizing. The comparison is repeated on the sized
-       shifters.
-     - run case3 for the trial. Open: the same comparison in the sizing study
-       (library:study:cold_corner).
+     - none
+     - None. On the sized shifters the hot delay is 1.23 to 1.38 times the
+       cold one at VDDL 1.08 V, so slow_1p08V_3p60V_125C holds the slowest
+       shifter.
+     - run case3 for the trial and the sizing study's compare run for the
+       sized cells (doc/sizing.rst).
    * - 2.4
      - tapcell.tcl places TAPHV columns before the cells, so a cell wider than
        the gap between two taps, which the synchronisers are expected to be,

@@ -47,15 +47,18 @@ proc ports_of {netlist cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
-# one edge of the input and how long the circuit is given to settle after it
+# the input's two edges: the ramp, when each edge starts and when the run stops, giving the circuit
+# 2 ns, five ramps and 100 ps for each fF of load to settle after each edge
 proc edge_plan {slew load} {
     set ramp [expr {$slew / 0.6}]
     set settle [expr {2e-9 + 5 * $ramp + 1e5 * $load}]
-    list $ramp $settle
+    set start 1e-10
+    set second [expr {$start + $ramp + $settle}]
+    list $ramp $start $second [expr {$second + $ramp + $settle}]
 }
 
 proc deck {cell settings corner netlist points} {
-    global env thresholds
+    global env
     set process [dict get $corner process]
     set models $env(PDK_ROOT)/ihp-sg13g2/libs.tech/ngspice/models
     set lines [list "* $cell at [dict get $corner name], written by scripts/characterize.tcl"]
@@ -82,10 +85,7 @@ proc deck {cell settings corner netlist points} {
     set saved [list v([string tolower $from]) v([string tolower $to]) i(v[string tolower [lindex [dict get $settings supplies] 0]]) i(vin)]
     foreach point $points {
         lassign $point name slew load
-        lassign [edge_plan $slew $load] ramp settle
-        set start 1e-10
-        set second [expr {$start + $ramp + $settle}]
-        set stop [expr {$second + $ramp + $settle}]
+        lassign [edge_plan $slew $load] ramp start second stop
         set step [expr {min(5e-12, $ramp / 20)}]
         lappend lines "alterparam slew=$slew" "alterparam load=$load" "alterparam start=$start" "alterparam second=$second" "reset"
         lappend lines "tran [expr {$step / 5}] [expr {$stop + 1e-11}] 0 $step" "wrdata $name.txt [join $saved]"
@@ -131,10 +131,7 @@ proc measure_point {settings corner waves slew load} {
     set input_rails [list 0 [pin_volts $settings $corner $from]]
     set output_rails [list 0 [pin_volts $settings $corner $to]]
     set vdd [lindex $output_rails 1]
-    lassign [edge_plan $slew $load] ramp settle
-    set start 1e-10
-    set second [expr {$start + $ramp + $settle}]
-    set stop [expr {$second + $ramp + $settle}]
+    lassign [edge_plan $slew $load] ramp start second stop
 
     set figures [dict create]
     foreach input_edge {rise fall} begin [list $start $second] end [list $second $stop] {

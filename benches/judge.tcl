@@ -1,0 +1,157 @@
+source [file join [file dirname [file normalize [info script]]] .. scripts numbers.tcl]
+
+# Levels of each judged node in the two valid states, as shares of VDDH: the state in which X is high,
+# and the one in which it is low. The inner pair lat_b and lat_nb is judged as well, so that a cell
+# without X_N still shows a latch that is in neither state.
+set valid {
+    high {x 1 x_n 0 lat_b 0 lat_nb 1}
+    low {x 0 x_n 1 lat_b 1 lat_nb 0}
+}
+
+# {name value} of every 'name = number' line that ngspice printed
+proc printed {text} {
+    set found [dict create]
+    foreach line [split $text \n] {
+        if {[regexp {^\s*(\w+)\s*=\s*(\S+)\s*$} $line -> name value]} {
+            if {![is_number $value]} {
+                error "ngspice printed '$name = $value', which is no number"
+            }
+            dict set found $name $value
+        }
+    }
+    return $found
+}
+
+proc value {values name} {
+    if {![dict exists $values $name]} {
+        error "ngspice printed no $name"
+    }
+    dict get $values $name
+}
+
+# Worst distance, in percent of VDDH, of one instance's nodes from one valid state. X_N is judged where the
+# cell has it, and X and the inner pair always.
+proc state_error {values instance state vdd} {
+    global valid
+    set worst 0.0
+    dict for {node share} [dict get $valid $state] {
+        set name ${instance}_$node
+        if {![dict exists $values $name]} {
+            if {$node in {x lat_b lat_nb}} {
+                error "ngspice printed no $name"
+            }
+            continue
+        }
+        set worst [expr {max($worst, abs([dict get $values $name] - $share * $vdd) / $vdd * 100)}]
+    }
+    return $worst
+}
+
+# standby: each instance holds a named state; the worst error and the largest VDDH current
+proc standby {values instances} {
+    set error 0.0
+    set current 0.0
+    foreach {instance state} $instances {
+        set vdd [value $values ${instance}_vddh]
+        set error [expr {max($error, [state_error $values $instance $state $vdd])}]
+        set current [expr {max($current, abs([value $values ${instance}_current]) * 1e9)}]
+    }
+    dict create hold_error_pct $error vddh_current_na $current
+}
+
+# power-up: each instance may settle in either valid state; the worst of the instances
+proc powerup {values instances} {
+    set error 0.0
+    foreach instance $instances {
+        set vdd [value $values ${instance}_vddh]
+        set nearest [expr {min([state_error $values $instance high $vdd], [state_error $values $instance low $vdd])}]
+        set error [expr {max($error, $nearest)}]
+    }
+    dict create state_error_pct $error
+}
+
+# The bisection trace of the minimum-VDDL search: step 0 is the top of the range and must switch, step 1 the
+# bottom, and each later step the middle of the interval that the steps before it leave. The lowest VDDL that
+# switched is the figure.
+proc vddl_min {values} {
+    set steps [dict size [dict filter $values key vddl_step*]]
+    if {$steps < 3} {
+        error "the search printed $steps steps, fewer than three"
+    }
+    for {set step 0} {$step < $steps} {incr step} {
+        set volts($step) [value $values vddl_step$step]
+        set switched($step) [value $values switched_step$step]
+        if {$switched($step) ni {0 1}} {
+            error "step $step switched is $switched($step), neither 0 nor 1"
+        }
+    }
+    if {!$switched(0)} {
+        error "the shifter does not switch at the top of the range, $volts(0) V"
+    }
+    set high $volts(0)
+    set low $volts(1)
+    if {$switched(1)} {
+        return [dict create vddl_min_v $low]
+    }
+    for {set step 2} {$step < $steps} {incr step} {
+        set middle [expr {($high + $low) / 2}]
+        if {abs($volts($step) - $middle) > 1e-4} {
+            error "step $step tried $volts($step) V where the bisection stood at $middle V"
+        }
+        if {$switched($step)} {
+            set high $volts($step)
+        } else {
+            set low $volts($step)
+        }
+    }
+    dict create vddl_min_v $high
+}
+
+# paper comparison: how much shorter the low-conductance shifter's delays are, in percent of the conventional one's
+proc gains {values} {
+    set found [dict create]
+    foreach edge {tplh tphl} {
+        set conventional [value $values ${edge}_lsconv]
+        set new [value $values ${edge}_lslc]
+        if {$conventional <= 0 || $new <= 0} {
+            error "a $edge delay is not positive: $conventional and $new"
+        }
+        dict set found ${edge}_gain_pct [expr {($conventional - $new) / $conventional * 100}]
+    }
+    return $found
+}
+
+proc judge {kind text arguments} {
+    set values [printed $text]
+    switch -- $kind {
+        standby {standby $values $arguments}
+        powerup {powerup $values $arguments}
+        vddl_min {vddl_min $values}
+        gains {gains $values}
+        default {error "no judgement called $kind"}
+    }
+}
+
+if {[info script] eq $argv0} {
+    set kind [lindex $argv 0]
+    set arguments [lrange $argv 1 end]
+    if {[catch {
+        if {![info exists env(SIGNOFF_DIR)]} {
+            error "SIGNOFF_DIR is not set"
+        }
+        set log [file join $env(SIGNOFF_DIR) run.log]
+        if {![file readable $log]} {
+            error "cannot read $log"
+        }
+        set file [open $log]
+        set text [read $file]
+        close $file
+        judge $kind $text $arguments
+    } figures]} {
+        puts stderr "judge: $figures"
+        exit 1
+    }
+    dict for {name figure} $figures {
+        puts [format "%s = %.6g" $name $figure]
+    }
+}

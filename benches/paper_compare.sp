@@ -1,0 +1,26 @@
+* LSLC_X1 against LSCONV_X1 under the paper's fair-comparison rules: one input edge drives both, and every output carries the same load
+* The input edges last 100 ps from rail to rail, and each output carries 20 fF.
+
+xlc a x_lc xn_lc vddh vddl 0 LSLC_X1
+xconv a x_conv vddh vddl 0 LSCONV_X1
+vvddh vddh 0 {vdd}
+vvddl vddl 0 {vddl}
+va a 0 pwl(0 0 1n 0 1.1n {vddl} 21n {vddl} 21.1n 0)
+c_lc x_lc 0 20f
+cn_lc xn_lc 0 20f
+c_conv x_conv 0 20f
+
+.control
+tran 1p 41n
+let input_half = v(vddl)[0] / 2
+let output_half = v(vddh)[0] / 2
+meas tran tplh_lslc TRIG v(a) VAL=$&input_half RISE=1 TARG v(x_lc) VAL=$&output_half RISE=1
+meas tran tphl_lslc TRIG v(a) VAL=$&input_half FALL=1 TARG v(x_lc) VAL=$&output_half FALL=1
+meas tran tplh_lsconv TRIG v(a) VAL=$&input_half RISE=1 TARG v(x_conv) VAL=$&output_half RISE=1
+meas tran tphl_lsconv TRIG v(a) VAL=$&input_half FALL=1 TARG v(x_conv) VAL=$&output_half FALL=1
+print tplh_lslc
+print tphl_lslc
+print tplh_lsconv
+print tphl_lsconv
+.endc
+.end

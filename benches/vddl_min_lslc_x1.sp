@@ -1,0 +1,49 @@
+* lowest VDDL at which A still switches LSLC_X1 both ways, by bisection in one run, so one mismatch sample serves every step
+* Step 0 tries the top of the range and step 1 the bottom. X must be high 39 ns after A rises and low 39 ns after it falls.
+
+.param vl=1.32
+xdut a x xn vddh vddl 0 LSLC_X1
+vvddh vddh 0 {vdd}
+vvddl vddl 0 {vl}
+va a 0 pwl(0 0 1n 0 1.1n {vl} 41n {vl} 41.1n 0)
+cx x 0 10f
+cxn xn 0 10f
+
+.control
+let bottom = 0.5
+let top = 1.32
+let low = bottom
+let high = top
+let step = 0
+while step lt 12
+  if step eq 0
+    let volts = top
+  else
+    if step eq 1
+      let volts = bottom
+    else
+      let volts = (low + high) / 2
+    end
+  end
+  alterparam vl = $&volts
+  reset
+  tran 100p 81n
+  let supply = v(vddh)[0]
+  meas tran x_after_rise FIND v(x) AT=40n
+  meas tran x_after_fall FIND v(x) AT=80n
+  meas tran xn_after_rise FIND v(xn) AT=40n
+  meas tran xn_after_fall FIND v(xn) AT=80n
+  let switched = (x_after_rise gt 0.9 * supply) and (x_after_fall lt 0.1 * supply) and (xn_after_rise lt 0.1 * supply) and (xn_after_fall gt 0.9 * supply)
+  echo vddl_step$&step = $&volts
+  echo switched_step$&step = $&switched
+  if step gt 1
+    if switched
+      let high = volts
+    else
+      let low = volts
+    end
+  end
+  let step = step + 1
+end
+.endc
+.end

@@ -8,7 +8,11 @@ shifters see VDDL.
 
 Each cell has an Xschem schematic, a Magic layout on the row template of
 [doc/template.rst](doc/template.rst), and views made from those by the
-Makefile. The `signoff` command judges the library.
+Makefile. [doc/characterisation.rst](doc/characterisation.rst) describes the
+Liberty tables and how they are measured, [doc/sizing.rst](doc/sizing.rst) the
+sizing of the level shifters, and [doc/benches.rst](doc/benches.rst) the
+benches that judge the specification's rows. The `signoff` command judges the
+library.
 
 ## Cells
 
@@ -18,8 +22,8 @@ Makefile. The `signoff` command judges the library.
 | BUFHV_X2 | buffer, X = A | A | drawn, characterised at three corners |
 | TAPHV | NWell and substrate tie, one site | A | drawn, rails bench |
 | FILLHV_1 | filler, one site | A | drawn, rails bench |
-| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | to come |
-| LSCONV_X1 | conventional level shifter, X = A | A | to come |
+| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | sized on the schematic, rows met there |
+| LSCONV_X1 | conventional level shifter, X = A | A | sized on the schematic, rows met there |
 | TIEHV | tie cell, HI and LO | B | to come |
 | INVHV_X4 | inverter | B | to come |
 | LSLC_X4 | level shifter with larger output buffers | B | to come |
