@@ -454,24 +454,35 @@ Measurements
 ------------
 
 The delays, transitions, levels and currents are ngspice meas results. The
-figures that sizing.tcl computes from them are these.
+figures that sizing.tcl computes from them are these. The distance from a
+valid state, the bisection trace and the reading of printed values are the
+procedures of benches/judge.tcl, which the specification benches use too, so
+one tested implementation serves both. tests/sizing.test and tests/judge.test
+hold them to hand-written cases.
 
 ======================  ==================================================================================
 procedure               figure
 ======================  ==================================================================================
-worst_delay             the largest of tPLH and tPHL to X and, where printed, to X_N
-state_error             the largest distance of the judged nodes from one valid state, in % of VDDH
+worst_delay             the largest of tPLH and tPHL to X and, where printed, to X_N, which fails when a
+                        delay is missing or not positive
+held_error              judge's state_error of one prefix of a run, once every judged node is printed
 standby_figures         the larger state error of the operating point and the end of 1 s, and the larger
                         VDDH current of the two, in nA
 powerup_figures         the state error from the nearer valid state, that state, and the VDDH current
-lowest_switching        the lowest VDDL that switched in the bisection trace, which fails unless the top
-                        of the range switched, the bottom did not and each step halved the interval left
+row_figures             the rows' figures of a run, the lowest switching VDDL by judge's vddl_min
 pulse_figures           the state error from the held state and the VDDH current of each pulse width
 rows_met                whether a size's runs meet each row, a failed run meeting none
 row_summary             per point, the nominal figure, the least and greatest sample, the states reached
                         and the largest current
 fingers                 the fingers of a PMOS of a given W, at most 1.6 um each
 ======================  ==================================================================================
+
+The tables of runs stuck, choose, rows and keepers above were made before
+sizing.tcl took judge's procedures. Runs compare, pulses and rows_lsconv gave
+byte-identical tables before and after. In run choose two screened sizes of
+LSCONV_X1 were listed as failed by the earlier bisection check, whose tolerance
+of 1 uV was below the rounding of the printed steps. judge's check reads them
+as 1.0125 V and 1.0173 V, both above the 0.94 V screen, so the choice stands.
 
 Not run
 -------

@@ -3,7 +3,7 @@ source [file join [file dirname [info script]] .. benches judge.tcl]
 set cases [file join [file dirname [file normalize [info script]]] cases judge]
 
 proc judged {kind name arguments} {
-    set file [open [file join $::cases $name.log]]
+    set file [open [file join $::cases $name.txt]]
     set text [read $file]
     close $file
     dict map {key value} [judge $kind $text $arguments] {format %.5g $value}

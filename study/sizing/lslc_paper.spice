@@ -1,0 +1,40 @@
+* LSLC_X1 in the paper's arrangement for the sizing study, with output buffers of one stage
+* The first stages, sized as the output stages, drive the pins, so lat_nb is X and lat_b is X_N, and the
+* wide pull-ups and keepers are gated from the pins.
+
+.subckt lslc_paper A lat_nb lat_b VDDH VDDL VSS wf=1u ngf=1 wm=1u ngm=1 lw=10u wk1=0.3u lk1=10u wk2=0.3u lk2=10u keepers=0
+
+* input inverter
+XMNI a_n A VSS VSS sg13_lv_nmos w=0.5u l=0.13u ng=1 m=1
+XMPI a_n A VDDL VDDL sg13_lv_pmos w=1u l=0.13u ng=1 m=1
+
+* pull-down pair and keepers
+XMN1 lat_n A VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=4 m=1
+XMN2 lat a_n VSS VSS sg13_hv_nmos w=3.2u l=0.45u ng=4 m=1
+* keepers = 0 gates each keeper from the first stage of its own node, as in the trial. keepers = 1 gates MK2
+* from lat_n instead, and keepers = 2 gates both from the opposite latch node.
+.if (keepers == 1)
+XMK1 lat_n lat_nb VSS VSS sg13_hv_nmos w={wk1} l={lk1} ng=1 m=1
+XMK2 lat lat_n VSS VSS sg13_hv_nmos w={wk2} l={lk2} ng=1 m=1
+.elseif (keepers == 2)
+XMK1 lat_n lat VSS VSS sg13_hv_nmos w={wk1} l={lk1} ng=1 m=1
+XMK2 lat lat_n VSS VSS sg13_hv_nmos w={wk2} l={lk2} ng=1 m=1
+.else
+XMK1 lat_n lat_nb VSS VSS sg13_hv_nmos w={wk1} l={lk1} ng=1 m=1
+XMK2 lat lat_b VSS VSS sg13_hv_nmos w={wk2} l={lk2} ng=1 m=1
+.endif
+
+* low-conductance pull-up
+XMPF1 pu lat_nb VDDH VDDH sg13_hv_pmos w={wf} l=0.4u ng={ngf} m=1
+XMPW1 pu VSS VDDH VDDH sg13_hv_pmos w=0.3u l={lw} ng=1 m=1
+XMP1 lat lat_n pu VDDH sg13_hv_pmos w={wm} l=0.4u ng={ngm} m=1
+XMPF2 pu_n lat_b VDDH VDDH sg13_hv_pmos w={wf} l=0.4u ng={ngf} m=1
+XMPW2 pu_n VSS VDDH VDDH sg13_hv_pmos w=0.3u l={lw} ng=1 m=1
+XMP2 lat_n lat pu_n VDDH sg13_hv_pmos w={wm} l=0.4u ng={ngm} m=1
+
+* output buffers of one stage
+XMN3 lat_b lat VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+XMP3 lat_b lat VDDH VDDH sg13_hv_pmos w=1.6u l=0.45u ng=1 m=1
+XMN4 lat_nb lat_n VSS VSS sg13_hv_nmos w=0.8u l=0.45u ng=1 m=1
+XMP4 lat_nb lat_n VDDH VDDH sg13_hv_pmos w=1.6u l=0.45u ng=1 m=1
+.ends lslc_paper
