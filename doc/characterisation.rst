@@ -6,13 +6,13 @@ The Liberty files of tulsync come from ngspice runs on the netlists that
 that signoff's arcs check simulates again. Three steps make them, each a Tcl
 script that make runs.
 
-=======================  ===============================  ==================================
-step                     reads                            writes
-=======================  ===============================  ==================================
+========================  ===============================  ==================================
+step                      reads                            writes
+========================  ===============================  ==================================
 scripts/characterize.tcl  the extracted netlist, char/     build/char/CELL/CORNER.tcl
 scripts/liberty.tcl       build/char, char/, the LEF       build/lib/tulsync_CORNER.lib
 scripts/verilog.tcl       the committed typical Liberty    build/verilog/tulsync.v
-=======================  ===============================  ==================================
+========================  ===============================  ==================================
 
 The Liberty writer simulates nothing, so a change to it rebuilds every
 Liberty file in about a second. ``make views`` copies the Liberty files into

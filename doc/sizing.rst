@@ -379,8 +379,8 @@ pulse on A of 20, 30, 50, 70, 100, 150, 200, 300, 400, 500, 700, 1000, 1500,
 2000, 3000 and 5000 ps, at typ_1p20V_3p30V_25C and slow_1p08V_3p60V_125C. All
 64 runs ended within 4e-6 % of VDDH of the held state, with at most 0.18 nA
 from VDDH. The extremes of the latch nodes during each run show how far the
-pulse took them (volts). From X = 0 the pulse is high and pulls lat_n down;
-from X = 1 it is low and pulls lat down.
+pulse took them (volts). From X = 0 the pulse is high and pulls lat_n down.
+From X = 1 it is low and pulls lat down.
 
 =====  =============  =============  =============  =============
 width  typical, X=0   typical, X=1   slow, X=0      slow, X=1

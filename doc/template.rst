@@ -57,10 +57,10 @@ so the thick-oxide values of each rule apply.
 ===============  ===============  ==========================================================================
 band             y range          edge and the rule that sets it
 ===============  ===============  ==========================================================================
-pSD, lower       -0.18 to 0.18    covers the substrate tie by 0.03 (pSD.c1); 0.42 from the NMOS gates (pSD.j1, 0.40)
+pSD, lower       -0.18 to 0.18    covers the substrate tie by 0.03 (pSD.c1), 0.42 from the NMOS gates (pSD.j1, 0.40)
 NMOS Activ       0.60 to 1.40     at most 0.80 wide a finger
-NWell            2.02 to 5.81     0.62 above NMOS Activ (NW.d1) and below PMOS Activ (NW.c1); 0.62 above the NWell tie (NW.e1)
-pSD, upper       2.02 to 4.74     0.62 below and 0.50 above the PMOS gates (pSD.i1, 0.40); 0.15 from the NWell tie (pSD.d1, 0.03)
+NWell            2.02 to 5.81     0.62 above NMOS Activ (NW.d1), below PMOS Activ (NW.c1) and above the NWell tie (NW.e1)
+pSD, upper       2.02 to 4.74     0.62 below and 0.50 above the PMOS gates (pSD.i1, 0.40), 0.15 from the NWell tie (pSD.d1, 0.03)
 PMOS Activ       2.64 to 4.24     at most 1.60 wide a finger
 ThickGateOx      -0.42 to 5.46    0.27 past both ties (TGO.a), over the whole row (TGO.e, TGO.f)
 ===============  ===============  ==========================================================================
@@ -151,18 +151,18 @@ from VDDL. The low-voltage PMOS sits in an NWell of its own, tied to VDDL,
 which must keep 1.80 of PWell to every VDDH NWell (NW.b1, section 5.1). The
 low-voltage devices lie outside ThickGateOx.
 
-================================  ===============  ============================================================
-neighbour                         limit            why
-================================  ===============  ============================================================
-row above, flipped                island y <= 2.47  its NWell band reaches down to 10.08 - 5.81 = 4.27 (NW.b1)
-row below, flipped                island y >= 0.77  its substrate ties lie under the VSS rail up to 0.15 (NW.f1, 0.62)
-the shifter's own VDDH band       1.80 along x      the band is cut above the island (NW.b1)
-ThickGateOx of the cut            0.27, 0.34        from low-voltage Activ and gates (TGO.b, TGO.d)
-low-voltage PMOS Activ            0.31 inside       NW.c, not in ThickGateOx
-VDDL tie                          0.24 inside       NW.e
-HV NMOS Activ                     0.62 outside      NW.d1
-low-voltage NMOS Activ            0.31 outside      NW.d
-================================  ===============  ============================================================
+================================  =================  ============================================================
+neighbour                         limit              why
+================================  =================  ============================================================
+row above, flipped                island y <= 2.47   its NWell band reaches down to 10.08 - 5.81 = 4.27 (NW.b1)
+row below, flipped                island y >= 0.77   its substrate ties lie under the VSS rail up to 0.15 (NW.f1, 0.62)
+the shifter's own VDDH band       1.80 along x       the band is cut above the island (NW.b1)
+ThickGateOx of the cut            0.27, 0.34         from low-voltage Activ and gates (TGO.b, TGO.d)
+low-voltage PMOS Activ            0.31 inside        NW.c, not in ThickGateOx
+VDDL tie                          0.24 inside        NW.e
+HV NMOS Activ                     0.62 outside       NW.d1
+low-voltage NMOS Activ            0.31 outside       NW.d
+================================  =================  ============================================================
 
 The island therefore lies between y = 0.77 and 2.47, in line with the NMOS row,
 and a low-voltage PMOS in it can be up to 1.08 wide. The VDDH band is cut over
