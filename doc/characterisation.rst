@@ -121,5 +121,8 @@ BUFHV_X2     slow_1p08V_3p60V_125C    47.9
 ===========  =======================  ========
 
 CI prints the same lines on every run. The budget for views, characterisation
-and the block is 20 minutes on two cores. The flip-flops, with their constraint
+and the block is 20 minutes on two cores. ``taskset -c 0,1 bash .ci/run`` on a
+clean clone took 8 min 44 s in all, with 149 s for the views and 371 s for the
+tests and ``signoff run``, of which the specification benches of the two level
+shifters took 345 s. The flip-flops, with their constraint
 tables, are timed on two cores before stage B sizes them (review finding R7).
