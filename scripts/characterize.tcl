@@ -180,9 +180,19 @@ proc leakage_values {log settings corner} {
     return $found
 }
 
+# The deck drives one input and measures one arc, so settings with more would lose the rest without a word.
+proc single_arc {cell settings} {
+    set arcs [llength [dict get $settings arcs]]
+    set inputs [dict size [dict get $settings inputs]]
+    if {$arcs != 1 || $inputs != 1} {
+        error "$cell has $arcs arcs and $inputs inputs, and the characteriser measures one arc from one input"
+    }
+}
+
 proc characterize {cell corner_name folder out} {
     global slews loads capacitance_point env root
     set settings [load_settings $cell]
+    single_arc $cell $settings
     set corners [read_corners [file join $root signoff tulsync.limits.toml]]
     if {![dict exists $corners $corner_name]} {
         error "no corner $corner_name in the locked limits"

@@ -82,3 +82,11 @@ test characterize-10 {a netlist without the cell fails} -body {
 test characterize-11 {a supply named by a parameter the corner lacks fails} -body {
     rail_volts $corner vddl
 } -returnCodes error -result {the corner typical has no value for vddl}
+
+test characterize-12 {settings with a second arc fail rather than lose it} -body {
+    single_arc LSLC_X1 [dict replace $inverter arcs {{A Y negative_unate} {A Z positive_unate}}]
+} -returnCodes error -result {LSLC_X1 has 2 arcs and 1 inputs, and the characteriser measures one arc from one input}
+
+test characterize-13 {the inverter's settings pass} {
+    single_arc INVHV_X1 $inverter
+} {}
