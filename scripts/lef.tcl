@@ -24,7 +24,8 @@ foreach cell $cells {
     set file [open $out/cells/$cell.lef]
     set text [read $file]
     close $file
-    if {![regexp "(?s)\n(MACRO $cell\n.*\nEND $cell)\n" $text -> macro]} {
+    # Magic does not write the LEF header into every file of one session, so a macro may open its file.
+    if {![regexp "(?s)(?:^|\n)(MACRO $cell\n.*\nEND $cell)\n" $text -> macro]} {
         puts stderr "lef: no MACRO $cell in $out/cells/$cell.lef"
         exit 1
     }
