@@ -1,8 +1,7 @@
-# cells with Liberty, those of them with arcs, the level shifters, and every drawn cell
-CELLS := INVHV_X1 BUFHV_X2 TAPHV FILLHV_1
-TIMED := INVHV_X1 BUFHV_X2
+# every cell, those of them with arcs, and the level shifters
+CELLS := INVHV_X1 BUFHV_X2 TAPHV FILLHV_1 LSCONV_X1 LSLC_X1
+TIMED := INVHV_X1 BUFHV_X2 LSCONV_X1 LSLC_X1
 SHIFTERS := LSCONV_X1 LSLC_X1
-DRAWN := $(CELLS) LSCONV_X1 LSLC_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C
 TYPICAL := typ_1p20V_3p30V_25C
 # two ngspice runs a half-step target
@@ -21,15 +20,16 @@ MAGIC := magic -dnull -noconsole -rcfile $(KIT)/magic/ihp-sg13g2.magicrc
 # The environment may name another kit in PDK, which the kit's xschemrc would follow.
 XSCHEM := PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(KIT)/xschem/xschemrc --tcl 'set top_is_subckt 1; set undo_type memory'
 
-SPICE := $(sort $(CELLS:%=build/spice/%.spice) $(SHIFTERS:%=build/spice/%.spice))
-GDS := $(DRAWN:%=build/gds/%.gds)
+SPICE := $(CELLS:%=build/spice/%.spice)
+GDS := $(CELLS:%=build/gds/%.gds)
 LEF := build/lef/tulsync.lef build/lef/tulsync_site.lef
-EXTRACTED := $(DRAWN:%=build/extracted/%.spice)
+EXTRACTED := $(CELLS:%=build/extracted/%.spice)
 LIBERTY := $(CORNERS:%=build/lib/tulsync_%.lib)
 VERILOG := build/verilog/tulsync.v
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
+KIT_FIGURES := build/study/kit_compare/figures.tcl
 
-.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views tap-pitch crosscheck halfstep test clean
+.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views spec-figures tap-pitch crosscheck halfstep test clean
 .DELETE_ON_ERROR:
 
 all: spice gds lef liberty verilog datasheets
@@ -64,14 +64,14 @@ build/gds/%.gds: mag/%.mag scripts/gds.tcl scripts/cell.tcl
 	@test -s $@ || { echo "$@ was not written; see build/gds/$*.log"; exit 1; }
 
 # abstracts
-$(LEF) &: $(DRAWN:%=mag/%.mag) scripts/lef.tcl scripts/cell.tcl
+$(LEF) &: $(CELLS:%=mag/%.mag) scripts/lef.tcl scripts/cell.tcl
 	@mkdir -p build/lef
-	CELLS="$(DRAWN)" $(MAGIC) scripts/lef.tcl < /dev/null > build/lef/lef.log 2>&1 || { grep '^lef: ' build/lef/lef.log; echo "see build/lef/lef.log"; exit 1; }
+	CELLS="$(CELLS)" $(MAGIC) scripts/lef.tcl < /dev/null > build/lef/lef.log 2>&1 || { grep '^lef: ' build/lef/lef.log; echo "see build/lef/lef.log"; exit 1; }
 	@test -s build/lef/tulsync.lef || { echo "LEF was not written; see build/lef/lef.log"; exit 1; }
 
 # The netlists that signoff simulates. One extraction at a time, since each run of signoff renews its own folder.
-$(EXTRACTED) &: $(DRAWN:%=mag/%.mag) $(DRAWN:%=build/spice/%.spice)
-	signoff extract signoff/tulsync.toml $(DRAWN)
+$(EXTRACTED) &: $(CELLS:%=mag/%.mag) $(CELLS:%=build/spice/%.spice)
+	signoff extract signoff/tulsync.toml $(CELLS)
 
 # characterisation, one ngspice run for each cell and corner
 define characterised
@@ -79,11 +79,20 @@ build/char/$(1)/$(2).tcl: build/extracted/$(1).spice char/$(1).tcl char/grid.tcl
 	tclsh scripts/characterize.tcl $(1) $(2)
 endef
 $(foreach cell,$(TIMED),$(foreach corner,$(CORNERS),$(eval $(call characterised,$(cell),$(corner)))))
-char: $(foreach cell,$(TIMED),$(CORNERS:%=build/char/$(cell)/%.tcl))
+
+# standby leakage of each held state, from the standby bench of each level shifter
+define held
+build/char/$(1)/standby_$(2).tcl: build/extracted/$(1).spice char/$(1).tcl benches/standby_$(shell echo $(1) | tr A-Z a-z).sp scripts/standby.tcl scripts/bench.tcl benches/judge.tcl scripts/corners.tcl signoff/tulsync.limits.toml
+	tclsh scripts/standby.tcl $(1) $(2)
+endef
+$(foreach cell,$(SHIFTERS),$(foreach corner,$(CORNERS),$(eval $(call held,$(cell),$(corner)))))
+STANDBY = $(foreach cell,$(SHIFTERS),build/char/$(cell)/standby_$(1).tcl)
+
+char: $(foreach cell,$(TIMED),$(CORNERS:%=build/char/$(cell)/%.tcl)) $(foreach corner,$(CORNERS),$(call STANDBY,$(corner)))
 
 # Liberty from the measurements alone
 define written
-build/lib/tulsync_$(1).lib: $(TIMED:%=build/char/%/$(1).tcl) $(CELLS:%=char/%.tcl) lef/tulsync.lef scripts/liberty.tcl scripts/corners.tcl scripts/settings.tcl scripts/pins.tcl scripts/numbers.tcl
+build/lib/tulsync_$(1).lib: $(TIMED:%=build/char/%/$(1).tcl) $(call STANDBY,$(1)) $(CELLS:%=char/%.tcl) lef/tulsync.lef scripts/liberty.tcl scripts/corners.tcl scripts/settings.tcl scripts/pins.tcl scripts/numbers.tcl
 	CELLS="$(CELLS)" tclsh scripts/liberty.tcl $(1) $$@
 endef
 $(foreach corner,$(CORNERS),$(eval $(call written,$(corner))))
@@ -97,8 +106,18 @@ liberty-over-committed:
 $(VERILOG): lib/tulsync_$(TYPICAL).lib scripts/verilog.tcl scripts/libparse.tcl
 	tclsh scripts/verilog.tcl lib/tulsync_$(TYPICAL).lib $@
 
-$(DATASHEETS) &: $(CORNERS:%=lib/tulsync_%.lib) lef/tulsync.lef scripts/datasheet.tcl scripts/libparse.tcl scripts/pins.tcl scripts/numbers.tcl
-	tclsh scripts/datasheet.tcl build/datasheets lef/tulsync.lef $(CORNERS:%=lib/tulsync_%.lib)
+$(DATASHEETS) &: $(CORNERS:%=lib/tulsync_%.lib) lef/tulsync.lef $(KIT_FIGURES) doc/datasheets/spec_figures.tcl scripts/datasheet.tcl scripts/libparse.tcl scripts/pins.tcl scripts/numbers.tcl
+	tclsh scripts/datasheet.tcl -kit $(KIT_FIGURES) -spec doc/datasheets/spec_figures.tcl build/datasheets lef/tulsync.lef $(CORNERS:%=lib/tulsync_%.lib)
+
+# The datasheets print the results of the specification's rows from the last signoff run, which make test
+# holds equal to its own run. After a change that moves them, run signoff, then this, then make views.
+spec-figures:
+	tclsh scripts/spec_figures.tcl build/signoff/tulsync/report.json build/spec_figures.tcl
+	cp build/spec_figures.tcl doc/datasheets/spec_figures.tcl
+
+# the shifters beside sg13g2_LevelUp in one bench, and the logic cells beside the kit's from Liberty
+$(KIT_FIGURES): $(SHIFTERS:%=build/extracted/%.spice) lef/tulsync.lef lib/tulsync_$(TYPICAL).lib study/kit_compare/compare.tcl study/kit_compare/measure.tcl scripts/corners.tcl scripts/libparse.tcl
+	tclsh study/kit_compare/compare.tcl build/study/kit_compare
 
 # committed views, renewed from build in dependency order
 views: $(LEF) $(LIBERTY)
@@ -113,8 +132,11 @@ tap-pitch: $(GDS)
 	tclsh study/tap_pitch/pitch.tcl build/study/tap_pitch 79 84
 
 # leakage, capacitance and energy of the typical Liberty against a second simulation
-crosscheck: build/lib/tulsync_$(TYPICAL).lib $(EXTRACTED)
-	tclsh study/crosscheck/crosscheck.tcl $(TYPICAL) build/lib/tulsync_$(TYPICAL).lib
+CROSSCHECK := $(TIMED:%=crosscheck/%)
+.PHONY: $(CROSSCHECK)
+crosscheck: $(CROSSCHECK)
+$(CROSSCHECK): crosscheck/%: build/lib/tulsync_$(TYPICAL).lib $(EXTRACTED)
+	tclsh study/crosscheck/crosscheck.tcl $(TYPICAL) build/lib/tulsync_$(TYPICAL).lib $*
 
 # every transient bench of the shifters again at half its time step, one target a bench
 HALFSTEP := $(foreach bench,slow_edge wake standby powerup,$(SHIFTERS:%=halfstep/$(bench)/%))
@@ -126,10 +148,14 @@ $(HALFSTEP): halfstep/%: $(SHIFTERS:%=build/extracted/%.spice)
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory tap-pitch
-	$(MAKE) --no-print-directory crosscheck
+	$(MAKE) --no-print-directory -O -j$(HALF_JOBS) crosscheck
 	$(MAKE) --no-print-directory -j$(HALF_JOBS) halfstep
 	@signoff run signoff/tulsync.toml; verdict=$$?; \
-	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; exit $$verdict
+	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; \
+	tclsh scripts/spec_figures.tcl build/signoff/tulsync/report.json build/spec_figures.tcl && \
+	{ cmp -s build/spec_figures.tcl doc/datasheets/spec_figures.tcl || \
+	{ echo "the specification's results of this run differ from doc/datasheets/spec_figures.tcl:"; \
+	diff doc/datasheets/spec_figures.tcl build/spec_figures.tcl; false; }; } || verdict=1; exit $$verdict
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 set root [file dirname [file dirname [file normalize [info script]]]]
 source [file join $root benches judge.tcl]
 source [file join $root scripts corners.tcl]
+source [file join $root scripts bench.tcl]
 
 # a SPICE number in seconds, with its scale suffix
 proc spice_value {word} {
@@ -144,68 +145,16 @@ proc step_verdicts {stated halved limits} {
     return $rows
 }
 
-# run folders and ngspice
-proc deck_header {corner cell} {
-    global root env
-    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
-    set process [dict get $corner process]
-    set netlist [file join $root build extracted $cell.spice]
-    if {![file readable $netlist]} {
-        error "cannot read $netlist"
-    }
-    list ".lib [file join $models cornerMOSlv.lib] mos_$process" \
-        ".lib [file join $models cornerMOShv.lib] mos_$process" \
-        ".param vdd=[dict get $corner vdd]" ".param vddl=[dict get $corner vddl]" ".include $netlist"
-}
-
-proc start_run {folder text} {
-    global env
-    file delete -force $folder
-    file mkdir $folder
-    set file [open [file join $folder run.sp] w]
-    puts $file $text
-    close $file
-    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
-    open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r
-}
-
-# ngspice exits with 0 after some failures, so any error line in the log fails the run.
-proc finish_run {pipe folder} {
-    if {[catch {close $pipe}]} {
-        error "ngspice failed in $folder"
-    }
-    set log [file join $folder run.log]
-    if {![file readable $log]} {
-        error "there is no log $log"
-    }
-    set file [open $log]
-    set text [read $file]
-    close $file
-    if {[regexp -line -nocase {^.*(error|aborted|too small|singular).*$} $text line]} {
-        error "$folder: [string trim $line]"
-    }
-    return $text
-}
-
 proc halfstep {bench cell corner_name temp} {
     global root env
     set entry [bench_entry [file join $root signoff tulsync.toml] $bench]
     set limits [bench_limits [file join $root signoff tulsync.limits.toml] $bench]
     set corner [locked_corner $corner_name]
-    set deck [file join $root [dict get $entry deck]]
-    if {![file readable $deck]} {
-        error "cannot read $deck"
-    }
-    set file [open $deck]
-    set body [join [lrange [split [read $file] \n] 1 end] \n]
-    close $file
-
-    set header [linsert [deck_header $corner $cell] 0 "* $bench of $cell at $corner_name, $temp C" ".temp $temp"]
+    set stated [bench_text [file join $root [dict get $entry deck]] $corner $cell "$bench of $cell at $corner_name, $temp C" $temp]
     set env(PDK) ihp-sg13g2
     set env(OMP_NUM_THREADS) 1
     set folder [file join $root build halfstep $bench]
-    set texts [dict create stated [join [concat $header [list $body]] \n] \
-        halved [join [concat $header [list [halved_deck $body]]] \n]]
+    set texts [dict create stated $stated halved [halved_deck $stated]]
     set pipes [dict create]
     dict for {step text} $texts {
         dict set pipes $step [start_run [file join $folder $step] $text]

@@ -57,6 +57,10 @@ hold_error_pct is the largest node error of the four copies, t1 and t0 at 1 s
 and o1 and o0 at the operating point. vddh_current_na is the largest VDDH
 current of the four.
 
+scripts/standby.tcl runs the same deck at each locked corner for Liberty and
+takes the VDDH power of o1 and o0 as the standby leakage of the states X high
+and X low (Characterisation, section Level shifters).
+
 The transient copies get node sets of their own states too. All copies share
 one operating point, and on the extracted LSCONV_X1 at slow_1p08V_3p00V_125C
 Newton did not converge while t1 and t0 had none, so ngspice went to gmin

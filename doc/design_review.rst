@@ -226,7 +226,12 @@ Findings of the review of the changed plan
      - One input edge's energy goes on the arcs of one output only, and the
        cell's energy over one input cycle is held against OpenSTA's
        report_power.
-     - open: the characterisation of the shifters.
+     - ``make crosscheck`` in ``make test``, whose cycle row holds
+       report_power of LSLC_X1 within 5% of the second simulation (1.95015
+       against 1.95011 pJ at 0.2 ns and 0.02 pF), and the fault
+       energy_on_both_outputs in signoff's faults check, which puts the
+       energy on X_N's arcs too and fails that row by 77.67%
+       (Characterisation, section Second simulation).
 
 Cases of the second review
 --------------------------

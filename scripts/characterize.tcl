@@ -34,13 +34,29 @@ proc ports_of {netlist cell} {
     return [regexp -all -inline {\S+} $ports]
 }
 
-# ramp, both edge starts and the stop time, with 2 ns, five ramps and 100 ps a fF to settle after each edge
-proc edge_plan {slew load} {
+# Ramp, both edge starts and the stop time, with a settling time, five ramps and 100 ps a fF after each
+# edge. The settling time is 2 ns unless the settings give their own in ns, as the level shifters do.
+proc edge_plan {settings slew load} {
+    set base 2e-9
+    if {[dict exists $settings settle]} {
+        set base [expr {[dict get $settings settle] * 1e-9}]
+    }
     set ramp [expr {$slew / 0.6}]
-    set settle [expr {2e-9 + 5 * $ramp + 1e5 * $load}]
+    set settle [expr {$base + 5 * $ramp + 1e5 * $load}]
     set start 1e-10
     set second [expr {$start + $ramp + $settle}]
     list $ramp $start $second [expr {$second + $ramp + $settle}]
+}
+
+# supplies that carry a voltage at the corner, the ones whose current and leakage count
+proc live_supplies {settings corner} {
+    set live {}
+    dict for {port value} [dict get $settings supplies] {
+        if {[rail_volts $corner $value] != 0} {
+            lappend live $port
+        }
+    }
+    return $live
 }
 
 proc deck {cell settings corner netlist points} {
@@ -56,22 +72,28 @@ proc deck {cell settings corner netlist points} {
     dict for {port value} [dict get $settings supplies] {
         lappend lines "v[string tolower $port] [string tolower $port] 0 [rail_volts $corner $value]"
     }
-    lassign [dict get $settings arcs] arc
-    lassign $arc from to
+    set from [lindex [dict keys [dict get $settings inputs]] 0]
     set high [pin_volts $settings $corner $from]
     lappend lines "vin [string tolower $from] 0 dc 0 pwl(0 0 {start} 0 {start+slew/0.6} $high {second} $high {second+slew/0.6} 0)"
     set ports [ports_of $netlist $cell]
     lappend lines "xdut [string tolower [join $ports]] $cell"
-    foreach {pin supply} [dict get $settings outputs] {
+    foreach pin [dict keys [dict get $settings outputs]] {
         lappend lines "c[string tolower $pin] [string tolower $pin] 0 {load}"
     }
 
     # every table point in this one run
     lappend lines ".control" "set num_threads=1" "option noinit"
-    set saved [list v([string tolower $from]) v([string tolower $to]) i(v[string tolower [lindex [dict get $settings supplies] 0]]) i(vin)]
+    set saved [list v([string tolower $from])]
+    foreach pin [dict keys [dict get $settings outputs]] {
+        lappend saved v([string tolower $pin])
+    }
+    foreach port [live_supplies $settings $corner] {
+        lappend saved i(v[string tolower $port])
+    }
+    lappend saved i(vin)
     foreach point $points {
         lassign $point name slew load
-        lassign [edge_plan $slew $load] ramp start second stop
+        lassign [edge_plan $settings $slew $load] ramp start second stop
         set step [expr {min(5e-12, $ramp / 20)}]
         lappend lines "alterparam slew=$slew" "alterparam load=$load" "alterparam start=$start" "alterparam second=$second" "reset"
         lappend lines "tran [expr {$step / 5}] [expr {$stop + 1e-11}] 0 $step" "wrdata $name.txt [join $saved]"
@@ -84,15 +106,24 @@ proc deck {cell settings corner netlist points} {
             lappend lines "alter vin dc = [expr {$level ? $high : 0}]"
         }
         lappend lines "op"
-        dict for {port value} [dict get $settings supplies] {
-            if {[rail_volts $corner $value] != 0} {
-                set source v[string tolower $port]
-                lappend lines "let leakage_${index}_$source = i($source)" "print leakage_${index}_$source"
-            }
+        foreach source [concat [lmap port [live_supplies $settings $corner] {string cat v[string tolower $port]}] vin] {
+            lappend lines "let leakage_${index}_$source = i($source)" "print leakage_${index}_$source"
         }
     }
     lappend lines "quit" ".endc" ".end"
     join $lines \n
+}
+
+# names of the wrdata columns, in the deck's order
+proc wave_names {settings corner} {
+    set names in
+    foreach pin [dict keys [dict get $settings outputs]] {
+        lappend names out_$pin
+    }
+    foreach port [live_supplies $settings $corner] {
+        lappend names supply_$port
+    }
+    lappend names source
 }
 
 proc points {grid} {
@@ -118,44 +149,66 @@ proc edge_energy {times current volts begin end switch leakage_before leakage_af
     expr {$drawn - $leakage - $charged * $volts * $volts}
 }
 
-# figures of one table point
+# the output edge that an input edge gives through an arc
+proc output_edge {sense input_edge} {
+    expr {($sense eq "negative_unate") == ($input_edge eq "rise") ? "fall" : "rise"}
+}
+
+# figures of one table point: every arc's timing by output edge, the energy of each supply by the edge of
+# the output that carries it, and the input capacitance by input edge
 proc measure_point {settings corner grid waves leakage slew load} {
     set thresholds [dict get $grid thresholds]
-    lassign [dict get $settings arcs] arc
-    lassign $arc from to sense
-    set supply [lindex [dict get $settings supplies] 0]
+    set from [lindex [dict keys [dict get $settings inputs]] 0]
+    set carrier [energy_pin $settings]
     set times [dict get $waves time]
     set input [dict get $waves in]
-    set output [dict get $waves out]
     set input_rails [list 0 [pin_volts $settings $corner $from]]
-    set output_rails [list 0 [pin_volts $settings $corner $to]]
-    set vdd [lindex $output_rails 1]
     set input_middle [expr {[dict get $thresholds delay] * [lindex $input_rails 1]}]
-    lassign [edge_plan $slew $load] ramp start second stop
+    lassign [edge_plan $settings $slew $load] ramp start second stop
 
     set figures [dict create]
     foreach input_edge {rise fall} begin [list $start $second] end [list $second $stop] before {0 1} {
-        set output_edge [expr {($sense eq "negative_unate") == ($input_edge eq "rise") ? "fall" : "rise"}]
-        set timing [edge_timing $times $input $output $input_rails $output_rails $input_edge $output_edge $begin $thresholds]
+        set rising {}
+        foreach arc [dict get $settings arcs] {
+            lassign $arc - to sense
+            set edge [output_edge $sense $input_edge]
+            set output [dict get $waves out_$to]
+            set output_rails [list 0 [pin_volts $settings $corner $to]]
+            set timing [edge_timing $times $input $output $input_rails $output_rails $input_edge $edge $begin $thresholds]
 
-        # The output must have reached its rail before the window closes, or the energy is cut short.
-        set target [expr {$output_edge eq "rise" ? $vdd : 0}]
-        set final [value_at $times $output [expr {$end - 1e-12}]]
-        if {abs($final - $target) > 0.02 * $vdd} {
-            error "the output is at [format %.3f $final] V, not settled at $target V, when the next edge comes"
+            # Each output must have reached its rail before the window closes, or the energy is cut short.
+            set rail [lindex $output_rails 1]
+            set target [expr {$edge eq "rise" ? $rail : 0}]
+            set final [value_at $times $output [expr {$end - 1e-12}]]
+            if {abs($final - $target) > 0.02 * $rail} {
+                error "$to is at [format %.3f $final] V, not settled at $target V, when the next edge comes"
+            }
+            dict set figures arcs "$from $to" $edge $timing
+            if {$edge eq "rise"} {
+                lappend rising $to
+            }
+            if {$to eq $carrier} {
+                set carried $edge
+            }
         }
 
+        # energy of each supply, less the C V2 of the loads it charges
         set switch [crossing $times $input $input_middle $input_edge $begin]
-        set leakage_before [state_leakage $leakage $from $before $supply]
-        set leakage_after [state_leakage $leakage $from [expr {1 - $before}] $supply]
-        set charged [expr {$output_edge eq "rise" ? $load : 0}]
-        set energy [edge_energy $times [dict get $waves supply] $vdd $begin $end $switch $leakage_before $leakage_after $charged]
+        foreach port [live_supplies $settings $corner] {
+            set volts [rail_volts $corner [dict get $settings supplies $port]]
+            set charged 0.0
+            foreach pin $rising {
+                if {[dict get $settings outputs $pin] eq $port} {
+                    set charged [expr {$charged + $load}]
+                }
+            }
+            set leakage_before [state_leakage $leakage $from $before $port]
+            set leakage_after [state_leakage $leakage $from [expr {1 - $before}] $port]
+            dict set figures energy $port $carried [edge_energy $times [dict get $waves supply_$port] $volts $begin $end $switch $leakage_before $leakage_after $charged]
+        }
 
         set charge [integral $times [dict get $waves source] $begin $end]
-        dict set figures $output_edge delay [dict get $timing delay]
-        dict set figures $output_edge transition [dict get $timing transition]
-        dict set figures $output_edge energy $energy
-        dict set figures $input_edge input_capacitance [expr {abs($charge) / [lindex $input_rails 1]}]
+        dict set figures input_capacitance $input_edge [expr {abs($charge) / [lindex $input_rails 1]}]
     }
     return $figures
 }
@@ -168,31 +221,86 @@ proc state_leakage {leakage pin level supply} {
     dict get $leakage $state $supply
 }
 
+proc printed_leakage {log name what} {
+    if {![regexp -line "^$name = (\\S+)\\s*$" $log -> amperes] || ![is_number $amperes]} {
+        error "ngspice printed no leakage for $what"
+    }
+    return $amperes
+}
+
 proc leakage_values {log settings corner} {
     set found [dict create]
     foreach state [dict get $settings states] index [lsearch -all [dict get $settings states] *] {
-        dict for {port value} [dict get $settings supplies] {
-            set volts [rail_volts $corner $value]
-            if {$volts == 0} {
-                continue
-            }
-            set name leakage_${index}_v[string tolower $port]
-            if {![regexp -line "^$name = (\\S+)\\s*$" $log -> amperes] || ![is_number $amperes]} {
-                error "ngspice printed no leakage for state $state from $port"
-            }
+        foreach port [live_supplies $settings $corner] {
+            set volts [rail_volts $corner [dict get $settings supplies $port]]
+            set amperes [printed_leakage $log leakage_${index}_v[string tolower $port] "state $state from $port"]
             dict set found $state $port [expr {-$amperes * $volts}]
         }
     }
     return $found
 }
 
-# The deck drives one input and measures one arc, so settings with more would lose the rest without a word.
-proc single_arc {cell settings} {
-    set arcs [llength [dict get $settings arcs]]
-    set inputs [dict size [dict get $settings inputs]]
-    if {$arcs != 1 || $inputs != 1} {
-        error "$cell has $arcs arcs and $inputs inputs, and the characteriser measures one arc from one input"
+# The input source feeds the gate leakage of the input stage, thin-oxide in a level shifter, which the
+# supplies do not see. Liberty adds it to the leakage of the input pin's own supply.
+proc input_leakage {log settings corner} {
+    set from [lindex [dict keys [dict get $settings inputs]] 0]
+    set high [pin_volts $settings $corner $from]
+    set found [dict create]
+    foreach state [dict get $settings states] index [lsearch -all [dict get $settings states] *] {
+        set amperes [printed_leakage $log leakage_${index}_vin "state $state from the input"]
+        dict set found $state [expr {-$amperes * [dict get $state $from] * $high}]
     }
+    return $found
+}
+
+# a list of table values as rows of input transition by columns of load
+proc table_rows {values count} {
+    set rows {}
+    for {set at 0} {$at < [llength $values]} {incr at $count} {
+        lappend rows [lrange $values $at [expr {$at + $count - 1}]]
+    }
+    return $rows
+}
+
+# The deck drives one input, so settings with more inputs, or an arc from another pin, would lose figures
+# without a word. A cell with several outputs names the one whose arcs carry the energy of each edge.
+proc single_input {cell settings} {
+    set inputs [dict keys [dict get $settings inputs]]
+    if {[llength $inputs] != 1} {
+        error "$cell has [llength $inputs] inputs, and the characteriser drives one"
+    }
+    set outputs [dict keys [dict get $settings outputs]]
+    set arcs [dict get $settings arcs]
+    if {[llength $arcs] != [llength $outputs]} {
+        error "$cell has [llength $arcs] arcs for [llength $outputs] outputs, and the characteriser measures one arc an output"
+    }
+    foreach arc $arcs {
+        lassign $arc from to sense
+        if {$from ne [lindex $inputs 0] || $to ni $outputs || $sense ni {positive_unate negative_unate}} {
+            error "$cell has the arc '$arc', which is not from its input to one of its outputs with a unate sense"
+        }
+    }
+    if {[llength [lsort -unique [lmap arc $arcs {lindex $arc 1}]]] != [llength $arcs]} {
+        error "$cell has two arcs to one output"
+    }
+    energy_pin $settings
+    return
+}
+
+# the output whose arcs carry the energy of an edge
+proc energy_pin {settings} {
+    set outputs [dict keys [dict get $settings outputs]]
+    if {[dict exists $settings energy]} {
+        set pin [dict get $settings energy]
+        if {$pin ni $outputs} {
+            error "the energy is put on $pin, which is no output"
+        }
+        return $pin
+    }
+    if {[llength $outputs] != 1} {
+        error "the settings name no output to carry the energy of its [llength $outputs] outputs"
+    }
+    lindex $outputs 0
 }
 
 # one ngspice run in a folder of its own, which fails on any error that ngspice reports
@@ -223,7 +331,7 @@ proc characterize {cell corner_name folder out} {
     global root
     set settings [read_settings $cell]
     set grid [read_grid]
-    single_arc $cell $settings
+    single_input $cell $settings
     set corner [locked_corner $corner_name]
     set netlist [file join $root build extracted $cell.spice]
     if {![file readable $netlist]} {
@@ -235,26 +343,32 @@ proc characterize {cell corner_name folder out} {
     set log [run_deck $folder [deck $cell $settings $corner $netlist $points] "$cell at $corner_name"]
 
     # figures of every point
-    lassign [dict get $settings arcs] arc
-    lassign $arc from to sense
+    set from [lindex [dict keys [dict get $settings inputs]] 0]
     set leakage [leakage_values $log $settings $corner]
     set capacitance_point [dict get $grid capacitance_point]
     set tables [dict create]
     foreach point $points {
         lassign $point name slew load
-        if {[catch {read_wrdata [file join $folder $name.txt] {in out supply source}} waves]} {
+        if {[catch {read_wrdata [file join $folder $name.txt] [wave_names $settings $corner]} waves]} {
             error "the table point $name of $cell at $corner_name did not run: $waves"
         }
         if {[catch {measure_point $settings $corner $grid $waves $leakage $slew $load} figures]} {
             error "$cell at $corner_name, slew [format %g $slew] s, load [format %g $load] F: $figures"
         }
-        foreach edge {rise fall} {
-            foreach kind {delay transition energy} {
-                dict lappend tables "$edge $kind" [dict get $figures $edge $kind]
+        dict for {arc edges} [dict get $figures arcs] {
+            foreach edge {rise fall} {
+                foreach kind {delay transition} {
+                    dict lappend tables [list $arc $edge $kind] [dict get $edges $edge $kind]
+                }
+            }
+        }
+        dict for {port edges} [dict get $figures energy] {
+            foreach edge {rise fall} {
+                dict lappend tables [list $port $edge energy] [dict get $edges $edge]
             }
         }
         if {abs($slew * 1e9 - [dict get $capacitance_point slew]) < 1e-9 && abs($load * 1e12 - [dict get $capacitance_point load]) < 1e-9} {
-            set capacitance [dict create rise [dict get $figures rise input_capacitance] fall [dict get $figures fall input_capacitance]]
+            set capacitance [dict get $figures input_capacitance]
         }
     }
     if {![info exists capacitance]} {
@@ -264,22 +378,27 @@ proc characterize {cell corner_name folder out} {
     # rows of input transition by columns of load
     set slews [dict get $grid slews]
     set loads [dict get $grid loads]
-    set arc_figures [dict create sense $sense]
     set count [llength $loads]
-    foreach {edge name} {rise cell_rise rise rise_transition rise rise_power fall cell_fall fall fall_transition fall fall_power} {
-        set kind [dict get {cell_rise delay rise_transition transition rise_power energy cell_fall delay fall_transition transition fall_power energy} $name]
-        set values [dict get $tables "$edge $kind"]
-        set rows {}
-        for {set at 0} {$at < [llength $values]} {incr at $count} {
-            lappend rows [lrange $values $at [expr {$at + $count - 1}]]
+    set arcs [dict create]
+    foreach arc [dict get $settings arcs] {
+        lassign $arc from to sense
+        set arc_figures [dict create sense $sense]
+        foreach {name edge kind} {cell_rise rise delay rise_transition rise transition cell_fall fall delay fall_transition fall transition} {
+            dict set arc_figures $name [table_rows [dict get $tables [list "$from $to" $edge $kind]] $count]
         }
-        dict set arc_figures $name $rows
+        dict set arcs "$from $to" $arc_figures
+    }
+    set energy [dict create]
+    foreach port [live_supplies $settings $corner] {
+        foreach {name edge} {rise_power rise fall_power fall} {
+            dict set energy $port $name [table_rows [dict get $tables [list $port $edge energy]] $count]
+        }
     }
 
-    set result [dict create cell $cell corner $corner_name slews $slews loads $loads \
-        arcs [dict create "$from $to" $arc_figures] \
+    set result [dict create cell $cell corner $corner_name slews $slews loads $loads arcs $arcs \
+        energy [dict create pin [energy_pin $settings] related $from supplies $energy] \
         capacitance [dict create $from $capacitance] \
-        leakage $leakage]
+        leakage $leakage input_leakage [input_leakage $log $settings $corner]]
     file mkdir [file dirname $out]
     set file [open $out w]
     puts $file "# Generated by scripts/characterize.tcl from build/extracted/$cell.spice; SI units."

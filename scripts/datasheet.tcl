@@ -4,6 +4,9 @@ source [file join [file dirname [file normalize [info script]]] pins.tcl]
 # printed table points, input transition in ns and load in pF
 set timing_points {{0.1 0.01} {0.5 0.1}}
 
+# the kit's cell set beside each of the project's in the comparison study
+set kit_partners {INVHV_X1 sg13g2_inv_1 BUFHV_X2 sg13g2_buf_2 LSLC_X1 sg13g2_LevelUp LSCONV_X1 sg13g2_LevelUp}
+
 # expected Liberty units
 set liberty_units {time_unit 1ns capacitive_load_unit {1 pf} leakage_power_unit 1pW voltage_unit 1V}
 
@@ -158,7 +161,178 @@ proc leakage_sentence {name corner_names values} {
     return "The cell_leakage_power of $name is [spoken_list $parts]."
 }
 
-proc datasheet_text {name corners macro sources} {
+# one entry of each named table of a group at a point, in thousandths of Liberty's unit, three figures
+proc point_entries {group kinds slew load what} {
+    set entries {}
+    foreach kind $kinds {
+        set table [groups_of $group $kind]
+        if {[llength $table] != 1} {
+            error "$what: [llength $table] $kind tables"
+        }
+        if {[catch {table_entry [lindex $table 0] $slew $load} value]} {
+            error "$what: $value"
+        }
+        lappend entries [significant [expr {$value * 1000}]]
+    }
+    return $entries
+}
+
+# internal_power groups of the outputs as {pin related_pin related_pg_pin group}
+proc power_groups {cell outputs} {
+    set found {}
+    foreach pin $outputs {
+        foreach power [groups_of [group_named $cell pin $pin] internal_power] {
+            set supply [expr {[has_attribute $power related_pg_pin] ? [attribute $power related_pg_pin] : ""}]
+            lappend found [list $pin [attribute $power related_pin] $supply $power]
+        }
+    }
+    return $found
+}
+
+proc energy_lines {name cells corner_names outputs} {
+    global timing_points
+    set all [lmap cell $cells {power_groups $cell $outputs}]
+    set keys [lmap group [lindex $all 0] {lrange $group 0 2}]
+    if {[llength [lsort -unique $keys]] != [llength $keys]} {
+        error "$name has two internal_power groups for one arc and supply at [lindex $corner_names 0]"
+    }
+    foreach groups [lrange $all 1 end] corner [lrange $corner_names 1 end] {
+        if {[lmap group $groups {lrange $group 0 2}] ne $keys} {
+            error "$name has other internal_power groups at $corner than at [lindex $corner_names 0]"
+        }
+    }
+    set lines [list "" "## Energy" ""]
+    if {$keys eq {}} {
+        lappend lines "Liberty gives $name no internal energy."
+        return $lines
+    }
+    lappend lines "Internal energy is the energy that one output edge draws from a supply, less the C V\u00b2 of the loads it charges and less leakage."
+    set carriers [lsort -unique [lmap key $keys {lindex $key 0}]]
+    set others [lmap pin $outputs {if {$pin in $carriers} continue; set pin}]
+    if {$others ne {}} {
+        lappend lines "One edge of the input switches every output, so its whole energy stands on the arcs of [spoken_list $carriers] and those of [spoken_list $others] carry none. A tool that sums the arcs then counts it once."
+    }
+    foreach arc [lsort -unique [lmap key $keys {lrange $key 0 1}]] {
+        lassign $arc to from
+        lappend lines "" "### $from to $to" ""
+        lappend lines [markdown_heading {Corner Supply {Input transition (ns)} {Load (pF)} {Rise energy (fJ)} {Fall energy (fJ)}}]
+        foreach groups $all corner $corner_names {
+            foreach group $groups {
+                lassign $group pin related supply power
+                if {$pin ne $to || $related ne $from} {
+                    continue
+                }
+                foreach point $timing_points {
+                    lassign $point slew load
+                    set row [list $corner $supply $slew $load]
+                    lappend row {*}[point_entries $power {rise_power fall_power} $slew $load "$name, energy of $to from $from on $supply at $corner"]
+                    lappend lines [markdown_row $row]
+                }
+            }
+        }
+    }
+    return $lines
+}
+
+# the figures of the comparison study, as study/kit_compare/compare.tcl writes them
+proc read_kit_figures {path} {
+    set text [figures_file $path]
+    if {![dict exists $text shifters] || ![dict exists $text logic]} {
+        error "$path holds no comparison figures"
+    }
+    return $text
+}
+
+# a file of Tcl key and value pairs with comment lines, as the project's generators write them
+proc figures_file {path} {
+    if {![file isfile $path] || ![file readable $path]} {
+        error "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    regsub -all -line {^#.*$} $text {} text
+    if {[catch {dict size $text} size] || $size == 0} {
+        error "$path holds no figures"
+    }
+    return $text
+}
+
+proc kit_figure {figures path} {
+    if {![dict exists $figures {*}$path]} {
+        error "the comparison figures have no [join $path /]"
+    }
+    set value [dict get $figures {*}$path]
+    if {![is_number $value]} {
+        error "the comparison figure [join $path /] is no number: $value"
+    }
+    return $value
+}
+
+proc kit_lines {name corner_names kit} {
+    global kit_partners
+    if {$kit eq {} || ![dict exists $kit_partners $name]} {
+        return {}
+    }
+    set partner [dict get $kit_partners $name]
+    set lines [list "" "## Beside the kit's cells" ""]
+    if {[dict exists $kit shifters [lindex $corner_names 0] $name]} {
+        lappend lines "The study Comparison with the kit's cells runs $name and the kit's $partner in one bench, which make runs before it writes this datasheet. A is driven by a straight edge of 0.1 ns from 20% to 80% of VDDL, every output carries 10 fF, and delays and transitions are those of A to X. Energy is drawn over one cycle of A, the loads' C V\u00b2 and leakage included. The standby current is that of each held state with VDDL and A at 0 V, and the lowest VDDL is found by bisection at the corner's VDDH and temperature. $partner is the kit's schematic netlist without parasitics, and its area is the extent of its layout, which has no cell boundary." ""
+        lappend lines [markdown_heading {Corner Cell {Area (um²)} {tPLH (ps)} {tPHL (ps)} {Rise (ps)} {Fall (ps)} {VDDH energy (fJ)} {VDDL energy (fJ)} {X high, standby (nA)} {X low, standby (nA)} {Lowest VDDL (V)}}]
+        foreach corner $corner_names {
+            foreach cell [list $name $partner] {
+                set row [list $corner $cell]
+                foreach {key scale} {area_um2 1 tplh_ns 1000 tphl_ns 1000 rise_ns 1000 fall_ns 1000 energy_vddh_fj 1 energy_vddl_fj 1 standby_high_na 1 standby_low_na 1 vddl_min_v 1} {
+                    lappend row [significant [expr {[kit_figure $kit [list shifters $corner $cell $key]] * $scale}]]
+                }
+                lappend lines [markdown_row $row]
+            }
+        }
+        lappend lines "" "$partner has no keeper. With VDDL off, the low node of its latch floats, and with X held high it drives the gate of the output stage, whose current the table gives."
+        return $lines
+    }
+    set volts [lmap cell [list $name $partner] {kit_figure $kit [list logic $cell supply_v]}]
+    lappend lines "The study Comparison with the kit's cells reads $name and the kit's $partner from the typical Liberty of each library, at input transition 0.1 ns and load 0.01 pF, and interpolates the kit's tables, which lack that point. $name runs at [format %g [lindex $volts 0]] V on sg13_hv devices and $partner at [format %g [lindex $volts 1]] V on sg13_lv devices, so energy alone differs by the square of the supplies, a factor of [format %.1f [expr {pow([lindex $volts 0] / [lindex $volts 1], 2)}]], before any difference of capacitance." ""
+    lappend lines [markdown_heading {Cell {Supply (V)} {Area (um²)} {A capacitance (fF)} {Rise delay (ps)} {Fall delay (ps)} {Rise transition (ps)} {Fall transition (ps)} {Internal energy (fJ)} {Leakage (pW)}}]
+    foreach cell [list $name $partner] {
+        set row [list $cell]
+        foreach {key scale} {supply_v 1 area_um2 1 capacitance_pf 1000 rise_ns 1000 fall_ns 1000 rise_transition_ns 1000 fall_transition_ns 1000 energy_pj 1000 leakage_pw 1} {
+            lappend row [significant [expr {[kit_figure $kit [list logic $cell $key]] * $scale}]]
+        }
+        lappend lines [markdown_row $row]
+    }
+    return $lines
+}
+
+# the results of the specification's rows, as scripts/spec_figures.tcl writes them from a signoff report
+proc read_spec_figures {path} {
+    set text [figures_file $path]
+    dict for {row fields} $text {
+        foreach key {status text about} {
+            if {[catch {dict exists $fields $key} present] || !$present} {
+                error "$path: the row $row has no $key"
+            }
+        }
+    }
+    return $text
+}
+
+proc spec_lines {name spec} {
+    set prefix [string tolower $name]_
+    set rows [dict filter $spec key $prefix*]
+    if {[dict size $rows] == 0} {
+        return {}
+    }
+    set lines [list "" "## Specification rows" ""]
+    lappend lines "signoff's spec check runs the benches of the specification's rows on the extracted netlist at every locked corner, and at the temperatures, supplies and mismatch samples that a row names. Each result below is the worst of its row in the signoff run of this commit, with the condition where it fell, as doc/datasheets/spec_figures.tcl records it and make test holds it." ""
+    lappend lines [markdown_heading {Row {What it judges} Result}]
+    dict for {row fields} $rows {
+        lappend lines [markdown_row [list $row [dict get $fields about] "[dict get $fields status], [dict get $fields text]"]]
+    }
+    return $lines
+}
+
+proc datasheet_text {name corners macro sources {kit {}} {spec {}}} {
     global site_width timing_points
     set cells [lmap corner $corners {group_named [dict get $corner library] cell $name}]
     set corner_names [lmap corner $corners {dict get $corner name}]
@@ -190,7 +364,17 @@ proc datasheet_text {name corners macro sources} {
     set lines [list "<!-- Generated by scripts/datasheet.tcl from [dict get $sources lef] and the Liberty files [spoken_list [dict get $sources libraries]]. Rebuild with make and copy with make views; do not edit. -->" "" "# $name" ""]
 
     # function
-    if {$outputs ne {}} {
+    set shifter [true_attribute $first is_level_shifter]
+    if {$outputs ne {} && $shifter} {
+        set functions [lmap pin $outputs {string cat "$pin = [attribute [group_named $first pin $pin] function]"}]
+        set noun [expr {[llength $functions] > 1 ? "functions" : "function"}]
+        set levels [lsort -unique [lmap pin $inputs {attribute [group_named $first pin $pin] input_signal_level}]]
+        set powers [lsort -unique [lmap pin $outputs {attribute [group_named $first pin $pin] related_power_pin}]]
+        lappend lines "$name is a level shifter from [spoken_list $levels] to [spoken_list $powers] with the $noun [spoken_list $functions]."
+        lassign [attribute $first input_voltage_range] low high
+        lassign [attribute $first output_voltage_range] out_low out_high
+        lappend lines "Its [expr {[llength $inputs] > 1 ? "inputs swing" : "input swings"}] from VSS to [spoken_list $levels], [format %g $low] V to [format %g $high] V, and its outputs from VSS to [spoken_list $powers], [format %g $out_low] V to [format %g $out_high] V."
+    } elseif {$outputs ne {}} {
         set functions [lmap pin $outputs {string cat "$pin = [attribute [group_named $first pin $pin] function]"}]
         set noun [expr {[llength $functions] > 1 ? "functions" : "function"}]
         lappend lines "$name is a logic cell with the $noun [spoken_list $functions]."
@@ -205,7 +389,9 @@ proc datasheet_text {name corners macro sources} {
             error "$name has no signal pins and is neither a tap nor a filler cell"
         }
     }
-    if {[true_attribute $first dont_use]} {
+    if {[true_attribute $first dont_use] && $shifter} {
+        lappend lines "" "Liberty marks it dont_use, so that a mapper never takes it for a buffer. A design instantiates it by name."
+    } elseif {[true_attribute $first dont_use]} {
         lappend lines "" "Liberty marks it dont_use."
     }
 
@@ -310,21 +496,17 @@ proc datasheet_text {name corners macro sources} {
                 foreach point $timing_points {
                     lassign $point slew load
                     set row [list $corner $slew $load]
-                    foreach kind {cell_rise cell_fall rise_transition fall_transition} {
-                        set table [groups_of $timing $kind]
-                        if {[llength $table] != 1} {
-                            error "$name: the arc from $from to $to has [llength $table] $kind tables at $corner"
-                        }
-                        if {[catch {table_entry [lindex $table 0] $slew $load} value]} {
-                            error "$name, arc from $from to $to at $corner: $value"
-                        }
-                        lappend row [significant [expr {$value * 1000}]]
-                    }
+                    lappend row {*}[point_entries $timing {cell_rise cell_fall rise_transition fall_transition} $slew $load "$name, arc from $from to $to at $corner"]
                     lappend lines [markdown_row $row]
                 }
             }
             incr index
         }
+    }
+
+    # energy
+    if {$outputs ne {}} {
+        lappend lines {*}[energy_lines $name $cells $corner_names $outputs]
     }
 
     # leakage
@@ -364,16 +546,39 @@ proc datasheet_text {name corners macro sources} {
         }
         lappend lines [markdown_row [list cell_leakage_power {} {*}[lmap total $totals {significant $total}]]]
     }
+    if {$shifter} {
+        set levels [lsort -unique [lmap pin $inputs {attribute [group_named $first pin $pin] input_signal_level}]]
+        set powers [lsort -unique [lmap pin $outputs {attribute [group_named $first pin $pin] related_power_pin}]]
+        lappend lines "" "The table above holds the leakage with [spoken_list $levels] on. With [spoken_list $levels] and the [expr {[llength $inputs] > 1 ? "inputs" : "input"}] at 0 V the cell keeps its last state, and each held state draws from [spoken_list $powers] the standby leakage below (Liberty attributes standby_leakage_x_high and standby_leakage_x_low)." ""
+        lappend lines [markdown_heading [list {Held state} Supply {*}[lmap corner $corner_names {string cat "$corner (pW)"}]]]
+        foreach state {high low} {
+            set row [list "[lindex $outputs 0] $state" [spoken_list $powers]]
+            foreach cell $cells {
+                lappend row [significant [number_attribute $cell standby_leakage_x_$state]]
+            }
+            lappend lines [markdown_row $row]
+        }
+    }
+    lappend lines {*}[spec_lines $name $spec]
+    lappend lines {*}[kit_lines $name $corner_names $kit]
     return "[join $lines \n]\n"
 }
 
-proc write_datasheets {out lef libraries} {
+proc write_datasheets {out lef libraries {kit_path {}} {spec_path {}}} {
     foreach path [list $lef {*}$libraries] {
         if {![file isfile $path] || ![file readable $path]} {
             error "cannot read $path"
         }
     }
     set macros [read_lef $lef]
+    set kit {}
+    if {$kit_path ne {}} {
+        set kit [read_kit_figures $kit_path]
+    }
+    set spec {}
+    if {$spec_path ne {}} {
+        set spec [read_spec_figures $spec_path]
+    }
 
     set corners {}
     set names {}
@@ -414,7 +619,7 @@ proc write_datasheets {out lef libraries} {
     set sources [dict create libraries [lmap path $libraries {file tail $path}] lef [file tail $lef]]
     set texts [dict create]
     foreach name $cell_names {
-        dict set texts $name [datasheet_text $name $corners [dict get $macros $name] $sources]
+        dict set texts $name [datasheet_text $name $corners [dict get $macros $name] $sources $kit $spec]
     }
 
     file mkdir $out
@@ -431,11 +636,16 @@ proc write_datasheets {out lef libraries} {
 }
 
 if {[info script] eq $argv0} {
+    set options [dict create -kit {} -spec {}]
+    while {[dict exists $options [lindex $argv 0]]} {
+        dict set options [lindex $argv 0] [lindex $argv 1]
+        set argv [lrange $argv 2 end]
+    }
     if {[llength $argv] < 3} {
-        puts stderr "usage: tclsh scripts/datasheet.tcl OUT_FOLDER LEF LIB..."
+        puts stderr "usage: tclsh scripts/datasheet.tcl ?-kit FIGURES? ?-spec RESULTS? OUT_FOLDER LEF LIB..."
         exit 1
     }
-    if {[catch {write_datasheets [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end]} problem]} {
+    if {[catch {write_datasheets [lindex $argv 0] [lindex $argv 1] [lrange $argv 2 end] [dict get $options -kit] [dict get $options -spec]} problem]} {
         puts stderr "datasheet: $problem"
         exit 1
     }

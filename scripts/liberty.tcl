@@ -39,13 +39,54 @@ proc condition {state} {
     join [lmap {pin level} $state {expr {$level ? $pin : "!$pin"}}] " & "
 }
 
-proc cell_text {cell settings figures area corner} {
+# the standby leakage of each held state, in W, from the figures that scripts/standby.tcl wrote
+proc read_standby {path} {
+    if {![file readable $path]} {
+        error "there is no standby leakage $path; run scripts/standby.tcl first"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    regsub -all -line {^#.*$} $text {} text
+    if {[catch {dict size $text}] || ![dict exists $text standby]} {
+        error "$path holds no standby leakage"
+    }
+    return $text
+}
+
+proc merged_leakage {settings figures} {
+    if {![dict exists $figures input_leakage]} {
+        error "the figures hold no leakage from the input source"
+    }
+    set states [dict get $figures leakage]
+    set from [lindex [dict keys [dict get $settings inputs]] 0]
+    set supply [dict get $settings inputs $from]
+    dict for {state watts} [dict get $figures input_leakage] {
+        if {![dict exists $states $state $supply]} {
+            error "the figures hold input leakage of the state $state but no leakage from $supply"
+        }
+        dict set states $state $supply [expr {[dict get $states $state $supply] + $watts}]
+    }
+    return $states
+}
+
+proc cell_text {cell settings figures area corner {standby {}}} {
     set lines [list "  cell ($cell) \{" "    area : [number $area];"]
     lappend lines "    cell_footprint : \"[dict get $settings footprint]\";"
     if {![dict exists $settings arcs]} {
         lappend lines "    dont_touch : true;" "    dont_use : true;"
         if {[dict get $settings footprint] eq "fill"} {
             lappend lines "    is_filler_cell : true;"
+        }
+    }
+
+    # A mapper that reads X = A would take a level shifter for a buffer, so it is never for the mapper.
+    if {[dict exists $settings shifter]} {
+        set shifter [dict get $settings shifter]
+        lappend lines "    dont_use : true;" "    is_level_shifter : true;" "    level_shifter_type : [dict get $shifter type];"
+        foreach name {input_range output_range} attribute {input_voltage_range output_voltage_range} {
+            lassign [dict get $shifter $name] low high
+            lappend lines "    $attribute ([number $low], [number $high]);"
         }
     }
     dict for {port value} [dict get $settings supplies] {
@@ -58,9 +99,9 @@ proc cell_text {cell settings figures area corner} {
         return [join $lines \n]
     }
 
-    # leakage of each state, in pW
+    # leakage of each state, in pW, the input source's share on the input pin's own supply
     set total 0.0
-    set states [dict get $figures leakage]
+    set states [merged_leakage $settings $figures]
     dict for {state sources} $states {
         dict for {port watts} $sources {
             set total [expr {$total + $watts}]
@@ -73,6 +114,11 @@ proc cell_text {cell settings figures area corner} {
                 "      when : \"[condition $state]\";" "      related_pg_pin : $port;" "    \}"
         }
     }
+    if {$standby ne {}} {
+        foreach state {high low} {
+            lappend lines "    standby_leakage_x_$state : [number [expr {[dict get $standby standby $state] * 1e12}]];"
+        }
+    }
 
     # inputs, capacitance in pF
     set slews [dict get $figures slews]
@@ -82,12 +128,16 @@ proc cell_text {cell settings figures area corner} {
         set rise [dict get $capacitance rise]
         set fall [dict get $capacitance fall]
         lappend lines "    pin ($pin) \{" "      direction : input;" "      related_power_pin : $supply;" "      related_ground_pin : $ground;"
+        if {[dict exists $settings shifter]} {
+            lappend lines "      input_signal_level : $supply;" "      level_shifter_data_pin : true;"
+        }
         lappend lines "      capacitance : [number [expr {($rise + $fall) / 2 * 1e12}]];" \
             "      rise_capacitance : [number [expr {$rise * 1e12}]];" "      fall_capacitance : [number [expr {$fall * 1e12}]];"
         lappend lines "      max_transition : [number [lindex $slews end]];" "    \}"
     }
 
-    # outputs, times in ns and energies in pJ
+    # outputs, times in ns and energies in pJ, the energy of each supply on one output's arcs only
+    set energy [dict get $figures energy]
     dict for {pin supply} [dict get $settings outputs] {
         lappend lines "    pin ($pin) \{" "      direction : output;" "      function : \"[dict get $settings functions $pin]\";"
         lappend lines "      related_power_pin : $supply;" "      related_ground_pin : $ground;" "      max_capacitance : [number [lindex $loads end]];"
@@ -100,11 +150,16 @@ proc cell_text {cell settings figures area corner} {
             foreach name {cell_rise rise_transition cell_fall fall_transition} {
                 lappend lines [table 8 $name delay_template_7x7 $slews $loads [dict get $tables $name] 1e9]
             }
-            lappend lines "      \}" "      internal_power () \{" "        related_pin : \"$from\";"
-            foreach name {rise_power fall_power} {
-                lappend lines [table 8 $name energy_template_7x7 $slews $loads [dict get $tables $name] 1e12]
-            }
             lappend lines "      \}"
+        }
+        if {$pin eq [dict get $energy pin]} {
+            dict for {port tables} [dict get $energy supplies] {
+                lappend lines "      internal_power () \{" "        related_pin : \"[dict get $energy related]\";" "        related_pg_pin : $port;"
+                foreach name {rise_power fall_power} {
+                    lappend lines [table 8 $name energy_template_7x7 $slews $loads [dict get $tables $name] 1e12]
+                }
+                lappend lines "      \}"
+            }
         }
         lappend lines "    \}"
     }
@@ -112,8 +167,9 @@ proc cell_text {cell settings figures area corner} {
     join $lines \n
 }
 
-proc header {name corner slews loads} {
+proc header {name corner slews loads {defines {}}} {
     set vdd [dict get $corner vdd]
+    set defined [join [lmap attribute $defines {format "\n  define (%s, cell, float);" $attribute}] ""]
     subst {/* Generated by scripts/liberty.tcl from build/char, which scripts/characterize.tcl measured on the
    netlists that signoff extract writes. Rebuild with make and copy with make views; do not edit. */
 library ($name) \{
@@ -150,7 +206,7 @@ library ($name) \{
   default_fanout_load : 1;
   default_inout_pin_cap : 0;
   default_input_pin_cap : 0;
-  default_output_pin_cap : 0;
+  default_output_pin_cap : 0;$defined
   lu_table_template (delay_template_7x7) \{
     variable_1 : input_net_transition;
     variable_2 : total_output_net_capacitance;
@@ -171,6 +227,7 @@ proc write_liberty {corner_name cells char_folder lef out} {
 
     set texts {}
     set slews {}
+    set defines {}
     foreach cell $cells {
         set settings [read_settings $cell]
         if {![dict exists $macros $cell]} {
@@ -191,7 +248,17 @@ proc write_liberty {corner_name cells char_folder lef out} {
                 error "$cell was characterised on another grid"
             }
         }
-        lappend texts [cell_text $cell $settings $figures $area $corner]
+
+        # The held states' leakage with VDDL off is an attribute of the library's own, declared in the header.
+        set standby {}
+        if {[dict exists $settings shifter]} {
+            set standby [read_standby [file join $char_folder $cell standby_$corner_name.tcl]]
+            if {[dict get $standby corner] ne $corner_name || [dict get $standby cell] ne $cell} {
+                error "the standby leakage for $cell at $corner_name holds another cell or corner"
+            }
+            set defines {standby_leakage_x_high standby_leakage_x_low}
+        }
+        lappend texts [cell_text $cell $settings $figures $area $corner $standby]
     }
     if {$slews eq {}} {
         error "no cell with arcs among $cells"
@@ -199,7 +266,7 @@ proc write_liberty {corner_name cells char_folder lef out} {
 
     file mkdir [file dirname $out]
     set file [open $out w]
-    puts $file [header tulsync_$corner_name $corner $slews $loads]
+    puts $file [header tulsync_$corner_name $corner $slews $loads $defines]
     puts $file [join $texts \n]
     puts $file "\}"
     close $file

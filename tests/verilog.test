@@ -38,4 +38,28 @@ test verilog-4 {each specify delay is its cell_rise and cell_fall entry at the s
         }
     }
     list $seen $wrong
-} {2 {}}
+} {5 {}}
+
+# The committed model of LSLC_X1 with supply pins, run by Icarus Verilog: X follows A while VDDL is on, keeps
+# its state while VDDL is off whatever A does, and is unknown without VDDH.
+test verilog-5 {the shifter holds its state with VDDL off and loses it without VDDH} {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    set folder [file join [tcltest::temporaryDirectory] hold]
+    file mkdir $folder
+    exec iverilog -g2012 -DUSE_POWER_PINS -o [file join $folder hold.vvp] [file join $root tests cases verilog hold.v] [file join $root verilog tulsync.v]
+    set lines [split [string trim [exec vvp -n [file join $folder hold.vvp]]] \n]
+    lmap line $lines {if {[string match *finish* $line]} continue; set line}
+} {{unpowered x x} {powerup x x} {high 1 0} {low 0 1} {standby 0 1} {input_moves 0 1} {wake 1 0} {vddh_off x x} {vddh_back x x}}
+
+test verilog-6 {without supply pins every model compiles, and the shifter is its function alone} {
+    set root [file join [file dirname [file normalize [info script]]] ..]
+    set folder [file join [tcltest::temporaryDirectory] plain]
+    file mkdir $folder
+    exec iverilog -g2012 -o [file join $folder plain.vvp] [file join $root tests cases verilog plain.v] [file join $root verilog tulsync.v]
+    lindex [split [exec vvp -n [file join $folder plain.vvp]] \n] 0
+} {0 1 1 0}
+
+test verilog-7 {a level shifter whose data pin names no signal level fails} -body {
+    set cell {cell LS {{is_level_shifter true}} {{pg_pin VDDH {{pg_type primary_power}} {}} {pg_pin VSS {{pg_type primary_ground}} {}} {pin A {{direction input}} {}} {pin X {{direction output} {function A} {related_power_pin VDDH}} {}}}}
+    module_text $cell
+} -returnCodes error -result {no attribute input_signal_level in pin (A)}

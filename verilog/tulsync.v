@@ -3,9 +3,14 @@
 `timescale 1ns/1ps
 
 `celldefine
-module INVHV_X1 (A, Y);
-  input A;
-  output Y;
+module INVHV_X1 (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  output Y
+);
 
   assign Y = ~A;
 
@@ -16,9 +21,14 @@ endmodule
 `endcelldefine
 
 `celldefine
-module BUFHV_X2 (A, X);
-  input A;
-  output X;
+module BUFHV_X2 (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VSS,
+`endif
+  input A,
+  output X
+);
 
   assign X = A;
 
@@ -29,11 +39,89 @@ endmodule
 `endcelldefine
 
 `celldefine
-module TAPHV ();
+module TAPHV (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VSS
+`endif
+);
 endmodule
 `endcelldefine
 
 `celldefine
-module FILLHV_1 ();
+module FILLHV_1 (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VSS
+`endif
+);
+endmodule
+`endcelldefine
+
+`celldefine
+module LSCONV_X1 (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VDDL,
+  inout VSS,
+`endif
+  input A,
+  output X
+);
+
+`ifdef USE_POWER_PINS
+  reg held;
+  initial held = 1'bx;
+  always @(A or VDDL or VDDH or VSS)
+    if (VDDH !== 1'b1 || VSS !== 1'b0)
+      held = 1'bx;
+    else if (VDDL === 1'b1)
+      held = A;
+    else if (VDDL !== 1'b0)
+      held = 1'bx;
+  assign X = (VDDH === 1'b1 && VSS === 1'b0) ? held : 1'bx;
+`else
+  assign X = A;
+`endif
+
+  specify
+    (A => X) = (1.11301, 0.366951);
+  endspecify
+endmodule
+`endcelldefine
+
+`celldefine
+module LSLC_X1 (
+`ifdef USE_POWER_PINS
+  inout VDDH,
+  inout VDDL,
+  inout VSS,
+`endif
+  input A,
+  output X,
+  output X_N
+);
+
+`ifdef USE_POWER_PINS
+  reg held;
+  initial held = 1'bx;
+  always @(A or VDDL or VDDH or VSS)
+    if (VDDH !== 1'b1 || VSS !== 1'b0)
+      held = 1'bx;
+    else if (VDDL === 1'b1)
+      held = A;
+    else if (VDDL !== 1'b0)
+      held = 1'bx;
+  assign X = (VDDH === 1'b1 && VSS === 1'b0) ? held : 1'bx;
+  assign X_N = (VDDH === 1'b1 && VSS === 1'b0) ? ~held : 1'bx;
+`else
+  assign X = A;
+  assign X_N = ~A;
+`endif
+
+  specify
+    (A => X) = (0.77753, 0.486);
+    (A => X_N) = (0.903764, 0.844801);
+  endspecify
 endmodule
 `endcelldefine

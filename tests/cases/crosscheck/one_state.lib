@@ -3,6 +3,7 @@ library (small) {
     leakage_power () {
       value : 0.3;
       when : "!A";
+      related_pg_pin : VDDH;
     }
     pin (A) {
       direction : input;
@@ -11,6 +12,7 @@ library (small) {
     }
     pin (Y) {
       direction : output;
+      related_power_pin : VDDH;
       function : "!A";
       internal_power () {
         related_pin : "A";

@@ -3,10 +3,12 @@ library (small) {
     leakage_power () {
       value : 0.3;
       when : "!A";
+      related_pg_pin : VDDH;
     }
     leakage_power () {
       value : 0.6;
       when : "A";
+      related_pg_pin : VDDH;
     }
     pin (A) {
       direction : input;
@@ -15,6 +17,7 @@ library (small) {
     }
     pin (Y) {
       direction : output;
+      related_power_pin : VDDH;
       function : "!A";
       internal_power () {
         related_pin : "A";

@@ -1,0 +1,58 @@
+set bench_root [file dirname [file dirname [file normalize [info script]]]]
+
+# models, supplies and the extracted netlist in front of a bench deck
+proc deck_header {corner cell} {
+    global env bench_root
+    set models [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice models]
+    set process [dict get $corner process]
+    set netlist [file join $bench_root build extracted $cell.spice]
+    if {![file readable $netlist]} {
+        error "cannot read $netlist"
+    }
+    list ".lib [file join $models cornerMOSlv.lib] mos_$process" \
+        ".lib [file join $models cornerMOShv.lib] mos_$process" \
+        ".param vdd=[dict get $corner vdd]" ".param vddl=[dict get $corner vddl]" ".include $netlist"
+}
+
+# a bench deck as signoff runs it at one corner and temperature, its own title line replaced
+proc bench_text {deck corner cell title temp} {
+    if {![file readable $deck]} {
+        error "cannot read $deck"
+    }
+    set file [open $deck]
+    set body [join [lrange [split [read $file] \n] 1 end] \n]
+    close $file
+    join [concat [list "* $title" ".temp $temp"] [deck_header $corner $cell] [list $body]] \n
+}
+
+proc start_run {folder text} {
+    global env
+    file delete -force $folder
+    file mkdir $folder
+    set file [open [file join $folder run.sp] w]
+    puts $file $text
+    close $file
+    file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+    open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r
+}
+
+# ngspice exits with 0 after some failures, so any error line in the log fails the run.
+proc checked_log {path} {
+    if {![file readable $path]} {
+        error "there is no log $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    if {[regexp -line -nocase {^.*(error|aborted|too small|singular).*$} $text line]} {
+        error "[file dirname $path]: [string trim $line]"
+    }
+    return $text
+}
+
+proc finish_run {pipe folder} {
+    if {[catch {close $pipe}]} {
+        error "ngspice failed in $folder"
+    }
+    checked_log [file join $folder run.log]
+}

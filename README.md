@@ -11,9 +11,12 @@ Each cell has an Xschem schematic and, once drawn, a Magic layout on the
 those. [Characterisation](doc/characterisation.rst) describes the Liberty
 tables and how they are measured, [Sizing of the level
 shifters](doc/sizing.rst) the sizing of the level shifters, [Layouts of the
-level shifters](doc/layout.rst) their drawn cells, and [Specification
-benches](doc/benches.rst) the benches that judge the specification's rows. The
-`signoff` command judges the library.
+level shifters](doc/layout.rst) their drawn cells, [Specification
+benches](doc/benches.rst) the benches that judge the specification's rows, and
+[Comparison with the kit's cells](doc/kit_compare.rst) the shifters beside
+sg13g2_LevelUp and the logic cells beside the kit's. Each cell has a datasheet
+in [doc/datasheets](doc/datasheets). The `signoff` command judges the
+library.
 
 ## Cells
 
@@ -23,8 +26,8 @@ benches](doc/benches.rst) the benches that judge the specification's rows. The
 | BUFHV_X2 | buffer, X = A | A | drawn, characterised at three corners |
 | TAPHV | NWell and substrate tie, one site | A | drawn, rails bench |
 | FILLHV_1 | filler, one site | A | drawn, rails bench |
-| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | drawn, with a feedback stage on each latch node, every locked row met after extraction, Liberty to come |
-| LSCONV_X1 | conventional level shifter, X = A | A | drawn, every locked row met after extraction, Liberty to come |
+| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | drawn, with a feedback stage on each latch node, characterised at three corners |
+| LSCONV_X1 | conventional level shifter, X = A | A | drawn, characterised at three corners |
 | TIEHV | tie cell, HI and LO | B | to come |
 | INVHV_X4 | inverter | B | to come |
 | LSLC_X4 | level shifter with larger output buffers | B | to come |
@@ -47,6 +50,12 @@ then writes the Verilog model and the datasheets from them into `verilog/` and
 lines, and signoff's rebuilt check holds it equal to the one that `make`
 builds, Liberty figures within 1%.
 
+The datasheets also print the results of the specification's rows from the
+last signoff run, kept in doc/datasheets/spec_figures.tcl, and `make test`
+fails when its own run gives other results. After a change that moves them,
+`signoff run signoff/tulsync.toml`, `make spec-figures` and `make views`
+renew the file and the datasheets.
+
 ## Views
 
 | view | source | made by | output |
@@ -56,9 +65,11 @@ builds, Liberty figures within 1%.
 | LEF | mag/CELL.mag of every drawn cell | scripts/lef.tcl in Magic | build/lef/tulsync.lef, build/lef/tulsync_site.lef, committed in lef/ |
 | extracted netlist | mag/CELL.mag and the schematic netlist | signoff extract | build/extracted/CELL.spice |
 | measurements | extracted netlist, char/CELL.tcl | scripts/characterize.tcl driving ngspice | build/char/CELL/CORNER.tcl |
+| standby leakage | extracted netlist, the shifter's standby bench | scripts/standby.tcl driving ngspice | build/char/CELL/standby_CORNER.tcl |
 | Liberty | measurements, char/CELL.tcl, LEF | scripts/liberty.tcl | build/lib/tulsync_CORNER.lib, committed in lib/ |
-| Verilog | typical Liberty | scripts/verilog.tcl | build/verilog/tulsync.v, committed in verilog/ |
-| datasheets | Liberty, LEF | scripts/datasheet.tcl | build/datasheets/CELL.md, committed in doc/datasheets/ |
+| Verilog | typical Liberty | scripts/verilog.tcl | build/verilog/tulsync.v, committed in verilog/, supply pins under USE_POWER_PINS |
+| comparison with the kit | extracted shifters, the kit's netlists and Liberty | study/kit_compare/compare.tcl driving ngspice | build/study/kit_compare/figures.tcl |
+| datasheets | Liberty, LEF, the comparison, doc/datasheets/spec_figures.tcl | scripts/datasheet.tcl | build/datasheets/CELL.md, committed in doc/datasheets/ |
 
 DRC, LVS and extraction are not views of the project. `signoff run` performs
 them.
@@ -85,11 +96,10 @@ A new cell is entered in each place below.
 |---|---|
 | xschem/CELL.sch, xschem/CELL.sym | the schematic and its symbol, with the port names of the plan |
 | mag/CELL.mag | the layout on the row template |
-| Makefile, `CELLS` | every cell with a Liberty cell, whose Liberty and datasheet follow from this list |
-| Makefile, `DRAWN` | every drawn cell, whose GDS, LEF abstract and extracted netlist follow from this list |
+| Makefile, `CELLS` | every cell, whose GDS, LEF abstract, extracted netlist, Liberty cell and datasheet follow from this list |
 | Makefile, `TIMED` | each cell of `CELLS` with timing arcs, which scripts/characterize.tcl measures at every corner |
-| Makefile, `SHIFTERS` | every level shifter, whose schematic netlist the half-step check simulates |
-| char/CELL.tcl | the settings that scripts/characterize.tcl and scripts/liberty.tcl read for each cell of `CELLS`, supplies and footprint always, and inputs, outputs, functions, arcs and states for a cell with arcs |
+| Makefile, `SHIFTERS` | every level shifter, whose standby leakage goes into Liberty and whose benches the half-step check runs again |
+| char/CELL.tcl | the settings that scripts/characterize.tcl and scripts/liberty.tcl read for each cell of `CELLS`, supplies and footprint always, inputs, outputs, functions, arcs and states for a cell with arcs, the output that carries the energy for a cell with two outputs, and the voltage ranges and standby bench of a level shifter |
 | signoff/tulsync.toml, `[library] cells` | each drawn cell, which signoff then judges with the library's defaults |
 | signoff/tulsync.toml, `[[cell]]` | a cell that departs from those defaults, such as one without logic (the rails bench and a reason), one with a VDDL pin (a bias for VDDL) or one without a layout (`layout = ""`) |
 | signoff/pending | a row for each check that the cell does not pass yet, with the cell's `library:cell` row removed |

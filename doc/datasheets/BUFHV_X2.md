@@ -46,6 +46,21 @@ The arc is positive unate and combinational.
 | slow_1p08V_3p60V_125C | 0.1 | 0.01 | 164 | 182 | 70.1 | 60.4 |
 | slow_1p08V_3p60V_125C | 0.5 | 0.1 | 541 | 530 | 511 | 357 |
 
+## Energy
+
+Internal energy is the energy that one output edge draws from a supply, less the C V² of the loads it charges and less leakage.
+
+### A to X
+
+| Corner | Supply | Input transition (ns) | Load (pF) | Rise energy (fJ) | Fall energy (fJ) |
+|---|---|---|---|---|---|
+| typ_1p20V_3p30V_25C | VDDH | 0.1 | 0.01 | 62.5 | 118 |
+| typ_1p20V_3p30V_25C | VDDH | 0.5 | 0.1 | 103 | 156 |
+| slow_1p08V_3p00V_125C | VDDH | 0.1 | 0.01 | 48.5 | 92.1 |
+| slow_1p08V_3p00V_125C | VDDH | 0.5 | 0.1 | 65.6 | 108 |
+| slow_1p08V_3p60V_125C | VDDH | 0.1 | 0.01 | 74.4 | 141 |
+| slow_1p08V_3p60V_125C | VDDH | 0.5 | 0.1 | 115 | 178 |
+
 ## Leakage
 
 | State | Supply | typ_1p20V_3p30V_25C (pW) | slow_1p08V_3p00V_125C (pW) | slow_1p08V_3p60V_125C (pW) |
@@ -53,3 +68,12 @@ The arc is positive unate and combinational.
 | `!A` | VDDH | 1.49 | 195 | 262 |
 | `A` | VDDH | 1.21 | 131 | 182 |
 | cell_leakage_power |  | 1.35 | 163 | 222 |
+
+## Beside the kit's cells
+
+The study Comparison with the kit's cells reads BUFHV_X2 and the kit's sg13g2_buf_2 from the typical Liberty of each library, at input transition 0.1 ns and load 0.01 pF, and interpolates the kit's tables, which lack that point. BUFHV_X2 runs at 3.3 V on sg13_hv devices and sg13g2_buf_2 at 1.2 V on sg13_lv devices, so energy alone differs by the square of the supplies, a factor of 7.6, before any difference of capacitance.
+
+| Cell | Supply (V) | Area (um²) | A capacitance (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Internal energy (fJ) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| BUFHV_X2 | 3.30 | 16.9 | 4.96 | 134 | 148 | 51.2 | 45.2 | 180 | 1.35 |
+| sg13g2_buf_2 | 1.20 | 9.07 | 2.62 | 109 | 111 | 35.7 | 31.3 | 19.0 | 182 |

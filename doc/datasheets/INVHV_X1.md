@@ -46,6 +46,21 @@ The arc is negative unate and combinational.
 | slow_1p08V_3p60V_125C | 0.1 | 0.01 | 121 | 97.1 | 119 | 83.9 |
 | slow_1p08V_3p60V_125C | 0.5 | 0.1 | 856 | 661 | 1010 | 702 |
 
+## Energy
+
+Internal energy is the energy that one output edge draws from a supply, less the C V² of the loads it charges and less leakage.
+
+### A to Y
+
+| Corner | Supply | Input transition (ns) | Load (pF) | Rise energy (fJ) | Fall energy (fJ) |
+|---|---|---|---|---|---|
+| typ_1p20V_3p30V_25C | VDDH | 0.1 | 0.01 | 41.5 | -9.73 |
+| typ_1p20V_3p30V_25C | VDDH | 0.5 | 0.1 | 53.9 | 3.01 |
+| slow_1p08V_3p00V_125C | VDDH | 0.1 | 0.01 | 32.3 | -8.28 |
+| slow_1p08V_3p00V_125C | VDDH | 0.5 | 0.1 | 36.7 | -3.44 |
+| slow_1p08V_3p60V_125C | VDDH | 0.1 | 0.01 | 48.5 | -11.0 |
+| slow_1p08V_3p60V_125C | VDDH | 0.5 | 0.1 | 60.0 | 1.15 |
+
 ## Leakage
 
 | State | Supply | typ_1p20V_3p30V_25C (pW) | slow_1p08V_3p00V_125C (pW) | slow_1p08V_3p60V_125C (pW) |
@@ -53,3 +68,12 @@ The arc is negative unate and combinational.
 | `!A` | VDDH | 0.315 | 21.7 | 33.5 |
 | `A` | VDDH | 0.590 | 87.5 | 115 |
 | cell_leakage_power |  | 0.452 | 54.6 | 74.4 |
+
+## Beside the kit's cells
+
+The study Comparison with the kit's cells reads INVHV_X1 and the kit's sg13g2_inv_1 from the typical Liberty of each library, at input transition 0.1 ns and load 0.01 pF, and interpolates the kit's tables, which lack that point. INVHV_X1 runs at 3.3 V on sg13_hv devices and sg13g2_inv_1 at 1.2 V on sg13_lv devices, so energy alone differs by the square of the supplies, a factor of 7.6, before any difference of capacitance.
+
+| Cell | Supply (V) | Area (um²) | A capacitance (fF) | Rise delay (ps) | Fall delay (ps) | Rise transition (ps) | Fall transition (ps) | Internal energy (fJ) | Leakage (pW) |
+|---|---|---|---|---|---|---|---|---|---|
+| INVHV_X1 | 3.30 | 7.26 | 4.68 | 101 | 81.6 | 87.9 | 69.0 | 31.7 | 0.452 |
+| sg13g2_inv_1 | 1.20 | 5.44 | 2.87 | 75.9 | 72.0 | 62.5 | 51.4 | 3.16 | 63.0 |
