@@ -29,10 +29,10 @@ VERILOG := build/verilog/tulsync.v
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 KIT_FIGURES := build/study/kit_compare/figures.tcl
 
-.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views spec-figures tap-pitch crosscheck halfstep test clean
+.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views spec-figures block domain tap-pitch crosscheck halfstep test clean
 .DELETE_ON_ERROR:
 
-all: spice gds lef liberty verilog datasheets
+all: spice gds lef liberty verilog datasheets block
 
 spice: $(SPICE)
 gds: $(GDS)
@@ -127,6 +127,27 @@ views: $(LEF) $(LIBERTY)
 	cp $(VERILOG) verilog/
 	cp $(DATASHEETS) doc/datasheets/
 
+# The stage A island, placed and routed by OpenROAD-flow-scripts on the platform flow/tulsync from the committed
+# LEF and Liberty and the GDS just built. The flow starts afresh each time, and its own make gets no -j of ours.
+BLOCK := build/block/results/tulsync/island_a/base
+BLOCK_VIEWS := $(BLOCK)/6_final.odb $(BLOCK)/6_final.gds $(BLOCK)/6_final.v
+block: $(BLOCK_VIEWS)
+$(BLOCK_VIEWS) &: $(wildcard block/*) $(wildcard flow/tulsync/*) lef/tulsync.lef lef/tulsync_site.lef $(CORNERS:%=lib/tulsync_%.lib) $(GDS)
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "FLOW_HOME names no OpenROAD-flow-scripts flow folder"; exit 1; }
+	rm -rf build/block
+	mkdir -p build/block
+	cd build/block && MAKEFLAGS= $(MAKE) -f $(FLOW_HOME)/Makefile DESIGN_CONFIG=$(CURDIR)/block/config.mk NUM_CORES=$(shell nproc) > flow.log 2>&1 || { tail -40 flow.log; echo "the block flow failed; see build/block/flow.log"; exit 1; }
+	@grep -E '^(Log|Total) ' build/block/flow.log | tail -2
+	@for view in $(BLOCK_VIEWS); do test -s $$view || { echo "$$view was not written"; exit 1; }; done
+
+# The block's 1.2 V nets reach shifter inputs alone. signoff's bench block_domain runs the same check but
+# cannot (see signoff/pending), so this target stands in, and fails on any foreign pin.
+BLOCK_VDDL_PORTS := core_in
+domain: $(BLOCK)/6_final.v lib/tulsync_$(TYPICAL).lib scripts/domain.tcl scripts/libparse.tcl
+	tclsh scripts/domain.tcl $(BLOCK)/6_final.v lib/tulsync_$(TYPICAL).lib $(BLOCK_VDDL_PORTS) > build/block/domain.txt
+	@cat build/block/domain.txt
+	@grep -qx 'foreign_pins = 0' build/block/domain.txt || { echo "domain: foreign pins on the block's 1.2 V nets"; exit 1; }
+
 # the template's tap pitch against the kit's latch-up rules
 tap-pitch: $(GDS)
 	tclsh study/tap_pitch/pitch.tcl build/study/tap_pitch 79 84
@@ -147,6 +168,7 @@ $(HALFSTEP): halfstep/%: $(SHIFTERS:%=build/extracted/%.spice)
 
 test: all
 	tclsh tests/all.tcl
+	$(MAKE) --no-print-directory domain
 	$(MAKE) --no-print-directory tap-pitch
 	$(MAKE) --no-print-directory -O -j$(HALF_JOBS) crosscheck
 	$(MAKE) --no-print-directory -j$(HALF_JOBS) halfstep

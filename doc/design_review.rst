@@ -90,8 +90,13 @@ Findings of the first review
      - No input port is buffered, VDDL-level nets are dont_touch, and the
        project's domain check fails when such a net has any other load or
        driver.
-     - open: the domain check, its tests and the fault that buffers such a
-       net come with the block.
+     - block/config.mk and block/dont_touch.tcl of the stage A block,
+       scripts/domain.tcl with its tests (tests/domain.test), ``make domain``
+       in ``make test``, which finds no foreign pin on island_a, and the fault
+       buffer_on_vddl_net, which takes the settings out and fails ``make
+       domain`` with 12 foreign pins (The stage A block, section 1.2 V nets).
+       signoff's row block_vddl_domain cannot run its command and is a 'tool:'
+       row of signoff/pending.
    * - R7
      - Characterising the flip-flops with 7 by 7 constraint tables takes longer
        than CI allows.
@@ -166,17 +171,22 @@ Findings of the probes of the first cells
      - Shifters locked in a column at the block's input edge, their VDDL pins
        on one Metal2 track under a pdngen strap. A signal view of the pin is
        the fallback.
-     - LSCONV_X1 draws its VDDL pin on the Metal2 track x = 4.08 over the
-       full height, USE POWER in the LEF (Row template, section The VDDL
-       island). Open: the routed block and check_power_grid on VDDL come with
-       the stage A block.
+     - Both shifters draw their VDDL pin on the Metal2 track x = 4.08 over
+       the full height, USE POWER in the LEF (Row template, section The VDDL
+       island). The block island_a locks its six shifters in one column,
+       pdn.tcl draws the VDDL straps over the pins, post_pdn.tcl fails the
+       flow on any supply pin off its net and runs check_power_grid on VDDH,
+       VSS and VDDL, and signoff's routed check passes the block's LVS with
+       VDDL as one net (The stage A block, section The VDDL column).
    * - R12
      - OpenROAD's tapcell cannot place TAPHV every 80 sites in every row, and
        left two of six rows without a tap in a trial.
      - medium
      - The platform's tapcell.tcl places the tap columns itself in every row.
-     - open: the platform and signoff's drc of the routed block come with the
-       stage A block.
+     - tapcell.tcl of flow/tulsync, which put four TAPHV in each of the six
+       rows of island_a, signoff's routed check with the kit's DRC, and the
+       fault tap_substrate_contact_removed, which the routed check's LVS
+       catches (The stage A block, sections Taps and Faults).
 
 Findings of the review of the changed plan
 ------------------------------------------

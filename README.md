@@ -14,20 +14,21 @@ shifters](doc/sizing.rst) the sizing of the level shifters, [Layouts of the
 level shifters](doc/layout.rst) their drawn cells, [Specification
 benches](doc/benches.rst) the benches that judge the specification's rows, and
 [Comparison with the kit's cells](doc/kit_compare.rst) the shifters beside
-sg13g2_LevelUp and the logic cells beside the kit's. Each cell has a datasheet
-in [doc/datasheets](doc/datasheets). The `signoff` command judges the
-library.
+sg13g2_LevelUp and the logic cells beside the kit's, and [The stage A
+block](doc/block.rst) the routed block and the OpenROAD-flow-scripts platform
+flow/tulsync. Each cell has a datasheet in [doc/datasheets](doc/datasheets).
+The `signoff` command judges the library.
 
 ## Cells
 
 | cell | function | stage | state |
 |---|---|---|---|
-| INVHV_X1 | inverter, Y = !A | A | drawn, characterised at three corners |
-| BUFHV_X2 | buffer, X = A | A | drawn, characterised at three corners |
-| TAPHV | NWell and substrate tie, one site | A | drawn, rails bench |
-| FILLHV_1 | filler, one site | A | drawn, rails bench |
-| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | drawn, with a feedback stage on each latch node, characterised at three corners |
-| LSCONV_X1 | conventional level shifter, X = A | A | drawn, characterised at three corners |
+| INVHV_X1 | inverter, Y = !A | A | drawn, characterised at three corners, routed in the block |
+| BUFHV_X2 | buffer, X = A | A | drawn, characterised at three corners, routed in the block |
+| TAPHV | NWell and substrate tie, one site | A | drawn, rails bench, placed by the block's tapcell.tcl |
+| FILLHV_1 | filler, one site | A | drawn, rails bench, the block's filler |
+| LSLC_X1 | level shifter with low-conductance pull-up, X = A, X_N = !A | A | drawn, with a feedback stage on each latch node, characterised at three corners, routed in the block |
+| LSCONV_X1 | conventional level shifter, X = A | A | drawn, characterised at three corners, routed in the block |
 | TIEHV | tie cell, HI and LO | B | to come |
 | INVHV_X4 | inverter | B | to come |
 | LSLC_X4 | level shifter with larger output buffers | B | to come |
@@ -41,7 +42,7 @@ Every part not built yet, and every figure not met yet, is a row of
 
 ## Use
 
-    make          # every view, into build/
+    make          # every view and the routed block, into build/
     make test     # own tests, tap pitch, second simulation, half-step check, signoff run, signoff/pending
 
 `make views` copies the LEF and Liberty just built into `lef/` and `lib/`,
@@ -70,6 +71,7 @@ renew the file and the datasheets.
 | Verilog | typical Liberty | scripts/verilog.tcl | build/verilog/tulsync.v, committed in verilog/, supply pins under USE_POWER_PINS |
 | comparison with the kit | extracted shifters, the kit's netlists and Liberty | study/kit_compare/compare.tcl driving ngspice | build/study/kit_compare/figures.tcl |
 | datasheets | Liberty, LEF, the comparison, doc/datasheets/spec_figures.tcl | scripts/datasheet.tcl | build/datasheets/CELL.md, committed in doc/datasheets/ |
+| routed block | block/, the platform flow/tulsync, committed LEF and Liberty, GDS | OpenROAD-flow-scripts | build/block/results/tulsync/island_a/base/6_final.{odb,gds,v} |
 
 DRC, LVS and extraction are not views of the project. `signoff run` performs
 them.
@@ -127,6 +129,8 @@ that the row of inverters no longer holds the point farthest from a tie.
 | Xschem | schematics and netlists |
 | KLayout with its Python module | the kit's DRC deck, the tap-pitch study |
 | Netgen, ngspice | LVS and simulation in signoff |
+| OpenROAD-flow-scripts in `$FLOW_HOME`, with OpenROAD and Yosys | the routed block |
+| OpenSTA, Icarus Verilog | the second simulation's report_power, the Verilog model's tests |
 | Tcl 8.6 with tcltest, GNU make | scripts, tests, build |
 
 `.ci/run` installs the Debian packages, checks that the other tools are
