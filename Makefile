@@ -29,7 +29,7 @@ VERILOG := build/verilog/tulsync.v
 DATASHEETS := $(CELLS:%=build/datasheets/%.md)
 KIT_FIGURES := build/study/kit_compare/figures.tcl
 
-.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views spec-figures block domain tap-pitch crosscheck halfstep test clean
+.PHONY: all spice gds lef extracted char liberty liberty-over-committed verilog datasheets views spec-figures block domain devices tap-pitch crosscheck halfstep test clean
 .DELETE_ON_ERROR:
 
 all: spice gds lef liberty verilog datasheets block
@@ -148,6 +148,11 @@ domain: $(BLOCK)/6_final.v lib/tulsync_$(TYPICAL).lib scripts/domain.tcl scripts
 	@cat build/block/domain.txt
 	@grep -qx 'foreign_pins = 0' build/block/domain.txt || { echo "domain: foreign pins on the block's 1.2 V nets"; exit 1; }
 
+# The square-law fit of the latch devices and the slides' minimum input voltage against the swept lowest VDDL.
+# It fails only when the study cannot run, never on the difference.
+devices:
+	tclsh study/devices/run.tcl build/study/devices
+
 # the template's tap pitch against the kit's latch-up rules
 tap-pitch: $(GDS)
 	tclsh study/tap_pitch/pitch.tcl build/study/tap_pitch 79 84
@@ -170,6 +175,7 @@ test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory domain
 	$(MAKE) --no-print-directory tap-pitch
+	$(MAKE) --no-print-directory devices
 	$(MAKE) --no-print-directory -O -j$(HALF_JOBS) crosscheck
 	$(MAKE) --no-print-directory -j$(HALF_JOBS) halfstep
 	@signoff run signoff/tulsync.toml; verdict=$$?; \

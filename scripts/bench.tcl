@@ -56,3 +56,15 @@ proc finish_run {pipe folder} {
     }
     checked_log [file join $folder run.log]
 }
+
+# ngspice runs at once, as STUDY_JOBS gives them or the study's own count
+proc study_jobs {{default 2}} {
+    global env
+    if {![info exists env(STUDY_JOBS)]} {
+        return $default
+    }
+    if {![regexp {^[1-9][0-9]*$} $env(STUDY_JOBS)]} {
+        error "STUDY_JOBS is '$env(STUDY_JOBS)', not a count of one or more"
+    }
+    return $env(STUDY_JOBS)
+}

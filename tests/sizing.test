@@ -264,7 +264,7 @@ proc jobs_with {setting} {
     if {$setting ne "unset"} {
         set env(STUDY_JOBS) $setting
     }
-    set code [catch job_count result]
+    set code [catch {study_jobs 4} result]
     unset -nocomplain env(STUDY_JOBS)
     array set env $saved
     return -code $code $result

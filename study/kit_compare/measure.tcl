@@ -5,18 +5,6 @@ source [file join $kit_compare_root scripts pins.tcl]
 source [file join $kit_compare_root benches judge.tcl]
 source [file join $kit_compare_root scripts bench.tcl]
 
-# ngspice runs at once
-proc study_jobs {} {
-    global env
-    if {![info exists env(STUDY_JOBS)]} {
-        return 2
-    }
-    if {![regexp {^[1-9][0-9]*$} $env(STUDY_JOBS)]} {
-        error "STUDY_JOBS is '$env(STUDY_JOBS)', not a count of one or more"
-    }
-    return $env(STUDY_JOBS)
-}
-
 # delay and 20 to 80 transition of one output edge, with every crossing inside the window
 proc window_timing {times input output input_high output_high input_edge output_edge begin end} {
     set reference [crossing $times $input [expr {0.5 * $input_high}] $input_edge $begin]

@@ -77,7 +77,7 @@ proc robust_runs {stage candidates corners temps samples} {
             }
         }
     }
-    run_jobs $jobs [job_count]
+    run_jobs $jobs [study_jobs 4]
 
     set results {}
     foreach run $runs {

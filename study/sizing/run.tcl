@@ -3,6 +3,7 @@ set root [file dirname [file dirname $study]]
 source [file join $root scripts numbers.tcl]
 source [file join $root scripts corners.tcl]
 source [file join $root benches judge.tcl]
+source [file join $root scripts bench.tcl]
 
 # circuits under test
 # The paper's arrangement drives its pins from the first stages, so its probes read lat_b on X_N and lat_nb
@@ -130,18 +131,6 @@ proc corner_point {name args} {
 set typical typ_1p20V_3p30V_25C
 set locked {typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C}
 
-# ngspice runs at once
-proc job_count {} {
-    global env
-    if {![info exists env(STUDY_JOBS)]} {
-        return 4
-    }
-    if {![regexp {^[1-9][0-9]*$} $env(STUDY_JOBS)]} {
-        error "STUDY_JOBS is '$env(STUDY_JOBS)', not a count of one or more"
-    }
-    return $env(STUDY_JOBS)
-}
-
 # run folders and ngspice
 proc prepare {folder bench text} {
     global study env
@@ -205,7 +194,7 @@ proc figures {log} {
 # runs of one stage
 proc simulate {stage runs} {
     global root exited
-    set parallel [job_count]
+    set parallel [study_jobs 4]
     set jobs {}
     foreach run $runs {
         lassign $run name cell sizes point bench

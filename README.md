@@ -16,7 +16,10 @@ benches](doc/benches.rst) the benches that judge the specification's rows, and
 [Comparison with the kit's cells](doc/kit_compare.rst) the shifters beside
 sg13g2_LevelUp and the logic cells beside the kit's, and [The stage A
 block](doc/block.rst) the routed block and the OpenROAD-flow-scripts platform
-flow/tulsync. Each cell has a datasheet in [doc/datasheets](doc/datasheets).
+flow/tulsync. [Device parameters and the minimum input
+voltage](doc/devices.rst) fits the square law to the latch devices and sets
+the minimum input voltage of the course slides beside the simulated one. Each
+cell has a datasheet in [doc/datasheets](doc/datasheets).
 The `signoff` command judges the library.
 
 ## Cells
@@ -43,7 +46,7 @@ Every part not built yet, and every figure not met yet, is a row of
 ## Use
 
     make          # every view and the routed block, into build/
-    make test     # own tests, tap pitch, second simulation, half-step check, signoff run, signoff/pending
+    make test     # own tests, domain check, tap pitch, device study, second simulation, half-step check, signoff run, signoff/pending
 
 `make views` copies the LEF and Liberty just built into `lef/` and `lib/`,
 then writes the Verilog model and the datasheets from them into `verilog/` and
