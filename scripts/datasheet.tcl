@@ -278,7 +278,7 @@ proc kit_lines {name corner_names kit} {
     set lines [list "" "## Beside the kit's cells" ""]
     if {[dict exists $kit shifters [lindex $corner_names 0] $name]} {
         lappend lines "The study Comparison with the kit's cells runs $name and the kit's $partner in one bench, which make runs before it writes this datasheet. A is driven by a straight edge of 0.1 ns from 20% to 80% of VDDL, every output carries 10 fF, and delays and transitions are those of A to X. Energy is drawn over one cycle of A, the loads' C V\u00b2 and leakage included. The standby current is that of each held state with VDDL and A at 0 V, and the lowest VDDL is found by bisection at the corner's VDDH and temperature. $partner is the kit's schematic netlist without parasitics, and its area is the extent of its layout, which has no cell boundary." ""
-        lappend lines [markdown_heading {Corner Cell {Area (um²)} {tPLH (ps)} {tPHL (ps)} {Rise (ps)} {Fall (ps)} {VDDH energy (fJ)} {VDDL energy (fJ)} {X high, standby (nA)} {X low, standby (nA)} {Lowest VDDL (V)}}]
+        lappend lines [markdown_heading [list Corner Cell "Area (um\u00b2)" {tPLH (ps)} {tPHL (ps)} {Rise (ps)} {Fall (ps)} {VDDH energy (fJ)} {VDDL energy (fJ)} {X high, standby (nA)} {X low, standby (nA)} {Lowest VDDL (V)}]]
         foreach corner $corner_names {
             foreach cell [list $name $partner] {
                 set row [list $corner $cell]
@@ -293,7 +293,7 @@ proc kit_lines {name corner_names kit} {
     }
     set volts [lmap cell [list $name $partner] {kit_figure $kit [list logic $cell supply_v]}]
     lappend lines "The study Comparison with the kit's cells reads $name and the kit's $partner from the typical Liberty of each library, at input transition 0.1 ns and load 0.01 pF, and interpolates the kit's tables, which lack that point. $name runs at [format %g [lindex $volts 0]] V on sg13_hv devices and $partner at [format %g [lindex $volts 1]] V on sg13_lv devices, so energy alone differs by the square of the supplies, a factor of [format %.1f [expr {pow([lindex $volts 0] / [lindex $volts 1], 2)}]], before any difference of capacitance." ""
-    lappend lines [markdown_heading {Cell {Supply (V)} {Area (um²)} {A capacitance (fF)} {Rise delay (ps)} {Fall delay (ps)} {Rise transition (ps)} {Fall transition (ps)} {Internal energy (fJ)} {Leakage (pW)}}]
+    lappend lines [markdown_heading [list Cell {Supply (V)} "Area (um\u00b2)" {A capacitance (fF)} {Rise delay (ps)} {Fall delay (ps)} {Rise transition (ps)} {Fall transition (ps)} {Internal energy (fJ)} {Leakage (pW)}]]
     foreach cell [list $name $partner] {
         set row [list $cell]
         foreach {key scale} {supply_v 1 area_um2 1 capacitance_pf 1000 rise_ns 1000 fall_ns 1000 rise_transition_ns 1000 fall_transition_ns 1000 energy_pj 1000 leakage_pw 1} {

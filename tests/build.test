@@ -255,3 +255,24 @@ test build-29 {a suite whose PDK_ROOT holds no kit says so and fails} {
     lassign [build_suite passing.test PDK_ROOT=$build_work/nokit] code output
     list $code [string map [list $build_work FOLDER] $output]
 } {1 {{tests: cannot set up: PDK_ROOT is FOLDER/nokit, which has no ihp-sg13g2/libs.tech; the tests need the kit in $PDK_ROOT/ihp-sg13g2/libs.tech}}}
+
+# Tcl reads a script in the system encoding, which is ISO 8859-1 where no locale is set, as in CI, so a UTF-8
+# character in a script turns into two in its output.
+test build-30 {every script and deck of the project is ASCII} {
+    set root [file dirname [file dirname [file normalize [info script]]]]
+    set found {}
+    foreach folder {scripts study benches flow block char} {
+        foreach path [glob -nocomplain -directory [file join $root $folder] -type f * */* */*/*] {
+            if {[file extension $path] ni {.tcl .sp .mk .v .sdc .spice}} {
+                continue
+            }
+            set file [open $path rb]
+            set bytes [read $file]
+            close $file
+            if {[regexp {[\x80-\xff]} $bytes]} {
+                lappend found [string range $path [string length $root/] end]
+            }
+        }
+    }
+    lsort $found
+} {}
