@@ -243,6 +243,71 @@ Findings of the review of the changed plan
        energy on X_N's arcs too and fails that row by 77.67%
        (Characterisation, section Second simulation).
 
+Findings of the shifters' characterisation and the block
+---------------------------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R17
+     - The input A of a shifter feeds the thin-oxide input inverter on VDDL,
+       whose gate leakage comes from the source that drives A. Liberty took
+       the supplies alone and gave 53.31 pW with A high at the typical
+       corner, where signoff's arcs check, summing all sources, found
+       67.91 pW. The factor of 1.35 that the check allows passed it.
+     - medium
+     - The characteriser reads the input source's current at each operating
+       point and adds its power to the leakage of A's supply, VDDL.
+     - characterize-35 and liberty-17, and ``make crosscheck``, whose
+       second simulation counts the input source of its held copies and
+       holds the VDDL leakage with A high within 5% (63.9652 pW against
+       63.9651 pW for LSCONV_X1). A first second simulation without the
+       input source failed that row by 29.58%.
+   * - R18
+     - global_connect skips instances marked dont_touch (ODB-0383), so the
+       shifters' VDDH, VDDL and VSS pins stayed on no net, and
+       check_power_grid still reported every shape of VDDH, VSS and VDDL
+       connected.
+     - high
+     - pdn.tcl lifts the mark around global_connect, and post_pdn.tcl fails
+       the flow when any supply pin of any instance is not on its net.
+     - post_pdn.tcl on every run of the block flow, and signoff's routed
+       check, whose LVS matched 162 devices with the supply pins on their
+       nets (The stage A block, section The VDDL column).
+   * - R19
+     - OpenROAD 26Q2's detailed placement check (DPL-0010, blocked layers)
+       refuses the Metal2 VDDL strap over the shifters, since they have pins
+       on Metal2, though strap and pins are one net. Detailed placement
+       stopped.
+     - high
+     - post_pdn.tcl removes the strap's own wire and keeps the via stacks to
+       the Metal4 strap, which land on the abutting Metal2 pins of the
+       column.
+     - The block flow, check_power_grid on VDDL, and signoff's routed check
+       with the kit's DRC and LVS.
+   * - R20
+     - Datasheet headings held a UTF-8 superscript in a Tcl script, which CI,
+       with no locale, read as ISO 8859-1, so its datasheets differed from
+       the committed ones and signoff's rebuilt check failed.
+     - low
+     - The script writes the character as ``\u00b2``.
+     - build-30, which fails on any non-ASCII byte in the project's scripts
+       and decks.
+   * - R21
+     - signoff accepts the figures of a bench command only when it reads
+       $SIGNOFF_NETLIST, the netlist of a cell, so the block's domain check
+       cannot run as the row block_vddl_domain.
+     - medium
+     - The row stays configured and stands in signoff/pending as a 'tool:'
+       row, and ``make domain`` runs the same check in ``make test``.
+     - ``make domain`` and the fault buffer_on_vddl_net, whose command it is.
+
 Cases of the second review
 --------------------------
 

@@ -84,19 +84,19 @@ test kit_compare-13 {a missing waveform fails} -body {
 
 # ngspice logs
 test kit_compare-14 {a log with an error line fails with that line} -body {
-    checked_log [kit_case error.log]
+    checked_log [kit_case error_printout.txt]
 } -returnCodes error -match glob -result {*/kit_compare: Error: no such vector v(x_n)}
 
 test kit_compare-15 {a missing log fails} -body {
-    checked_log [kit_case none.log]
-} -returnCodes error -match glob -result {there is no log *none.log}
+    checked_log [kit_case none_printout.txt]
+} -returnCodes error -match glob -result {there is no log *none_printout.txt}
 
 # standby
 set standby_outputs {x positive x_n negative}
 set standby_levels {high {x 1 lat 1 lat_b 0 lat_nb 1} low {x 0 lat 0 lat_b 1 lat_nb 0}}
 
 test kit_compare-16 {currents, hold errors and farthest nodes of both held states} {
-    set found [standby_states [kit_text standby.log] $standby_outputs $standby_levels 3.3]
+    set found [standby_states [kit_text standby_printout.txt] $standby_outputs $standby_levels 3.3]
     dict map {state entry} $found {
         list [format %.4g [dict get $entry current_na]] [format %.4g [dict get $entry error_pct]] \
             [lmap value [dict get $entry farthest] {expr {[is_number $value] ? [format %.4g $value] : $value}}]
@@ -104,35 +104,35 @@ test kit_compare-16 {currents, hold errors and farthest nodes of both held state
 } {high {0.0015 5 {lat_b 0.495 15}} low {0.0025 1 {lat_nb 0.66 20}}}
 
 test kit_compare-17 {the worse output counts in either order} {
-    set values [printed [kit_text standby.log]]
+    set values [printed [kit_text standby_printout.txt]]
     list [format %.4g [hold_error $values high {x positive x_n negative} 3.3]] \
         [format %.4g [hold_error $values high {x_n negative x positive} 3.3]]
 } {5 5}
 
 test kit_compare-18 {the farthest inner node counts in either order} {
-    set values [printed [kit_text standby.log]]
+    set values [printed [kit_text standby_printout.txt]]
     list [lindex [farthest_node $values low {lat_nb 0 x 0 lat 0} 3.3] 0] [lindex [farthest_node $values low {x 0 lat 0 lat_nb 0} 3.3] 0]
 } {lat_nb lat_nb}
 
 test kit_compare-19 {a standby log without a current fails} -body {
-    standby_states [kit_text standby_missing.log] $standby_outputs $standby_levels 3.3
+    standby_states [kit_text standby_missing_printout.txt] $standby_outputs $standby_levels 3.3
 } -returnCodes error -result {ngspice printed no low_current}
 
 test kit_compare-20 {a standby log with a current that is no number fails} -body {
-    standby_states [kit_text standby_garbled.log] $standby_outputs $standby_levels 3.3
+    standby_states [kit_text standby_garbled_printout.txt] $standby_outputs $standby_levels 3.3
 } -returnCodes error -result {ngspice printed 'high_current = nan', which is no number}
 
 # lowest VDDL
 test kit_compare-21 {the lowest switching VDDL of a bisection trace} {
-    lowest_vddl [kit_text search.log]
+    lowest_vddl [kit_text search_printout.txt]
 } 0.8075
 
 test kit_compare-22 {a shifter that switches at the bottom of the range fails} -body {
-    lowest_vddl [kit_text search_bottom.log]
+    lowest_vddl [kit_text search_bottom_printout.txt]
 } -returnCodes error -result {the shifter switches at the bottom of the range, 0.5 V, so the lowest VDDL lies below it}
 
 test kit_compare-23 {a cut-off trace fails} -body {
-    lowest_vddl [kit_text search_short.log]
+    lowest_vddl [kit_text search_short_printout.txt]
 } -returnCodes error -result {the search printed 2 steps, fewer than three}
 
 # half the time step
