@@ -25,7 +25,8 @@ proc bench_text {deck corner cell title temp} {
     join [concat [list "* $title" ".temp $temp"] [deck_header $corner $cell] [list $body]] \n
 }
 
-proc start_run {folder text} {
+# a run folder of its own with the deck run.sp and the kit's .spiceinit
+proc prepare_run {folder text} {
     global env
     file delete -force $folder
     file mkdir $folder
@@ -33,7 +34,42 @@ proc start_run {folder text} {
     puts $file $text
     close $file
     file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
+}
+
+proc start_run {folder text} {
+    prepare_run $folder $text
     open |[list sh -c {cd "$1" && exec ngspice -b run.sp > run.log 2>&1} sh $folder] r
+}
+
+# Runs the deck NAME.sp of each job {folder NAME}, at most parallel at once, one thread each, and sets
+# exited(folder) to 1 where ngspice failed.
+proc run_jobs {jobs parallel} {
+    global running env
+    set env(PDK) ihp-sg13g2
+    set env(OMP_NUM_THREADS) 1
+    set running 0
+    while {[llength $jobs] > 0 || $running > 0} {
+        while {$running < $parallel && [llength $jobs] > 0} {
+            set jobs [lassign $jobs job]
+            lassign $job folder bench
+            set pipe [open |[list sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $bench] r]
+            fconfigure $pipe -blocking 0
+            fileevent $pipe readable [list job_done $pipe $folder]
+            incr running
+        }
+        vwait running
+    }
+}
+
+proc job_done {pipe folder} {
+    global running exited
+    read $pipe
+    if {![eof $pipe]} {
+        return
+    }
+    fconfigure $pipe -blocking 1
+    set exited($folder) [catch {close $pipe}]
+    incr running -1
 }
 
 # ngspice exits with 0 after some failures, so any error line in the log fails the run.

@@ -169,40 +169,9 @@ proc search_deck {cell corner step} {
     join $lines \n
 }
 
-# parallel ngspice runs, one folder and one thread each
-proc run_decks {runs parallel} {
-    global env kit_running kit_exited
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set kit_running 0
-    set queue $runs
-    while {[llength $queue] > 0 || $kit_running > 0} {
-        while {$kit_running < $parallel && [llength $queue] > 0} {
-            set queue [lassign $queue run]
-            lassign $run folder text
-            set pipe [start_run $folder $text]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list deck_done $pipe $folder]
-            incr kit_running
-        }
-        vwait kit_running
-    }
-}
-
-proc deck_done {pipe folder} {
-    global kit_running kit_exited
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set kit_exited($folder) [catch {close $pipe}]
-    incr kit_running -1
-}
-
 proc finished_log {folder} {
-    global kit_exited
-    if {![info exists kit_exited($folder)] || $kit_exited($folder)} {
+    global exited
+    if {![info exists exited($folder)] || $exited($folder)} {
         error "ngspice failed in $folder; see $folder/run.log"
     }
     checked_log [file join $folder run.log]
@@ -292,7 +261,13 @@ proc shifter_study {out} {
             }
         }
     }
-    run_decks $runs [study_jobs]
+    set jobs {}
+    foreach run $runs {
+        lassign $run folder text
+        prepare_run $folder $text
+        lappend jobs [list $folder run]
+    }
+    run_jobs $jobs [study_jobs]
 
     set figures [dict create]
     set flags {}

@@ -143,35 +143,6 @@ proc prepare {folder bench text} {
     file copy [file join $env(PDK_ROOT) ihp-sg13g2 libs.tech ngspice .spiceinit] $folder
 }
 
-proc run_jobs {jobs parallel} {
-    global running env
-    set env(PDK) ihp-sg13g2
-    set env(OMP_NUM_THREADS) 1
-    set running 0
-    while {[llength $jobs] > 0 || $running > 0} {
-        while {$running < $parallel && [llength $jobs] > 0} {
-            set jobs [lassign $jobs job]
-            lassign $job folder bench
-            set pipe [open |[list sh -c {cd "$1" && exec ngspice -b "$2.sp" > "$2.log" 2>&1} sh $folder $bench] r]
-            fconfigure $pipe -blocking 0
-            fileevent $pipe readable [list job_done $pipe $folder]
-            incr running
-        }
-        vwait running
-    }
-}
-
-proc job_done {pipe folder} {
-    global running exited
-    read $pipe
-    if {![eof $pipe]} {
-        return
-    }
-    fconfigure $pipe -blocking 1
-    set exited($folder) [catch {close $pipe}]
-    incr running -1
-}
-
 # figures of one log
 # ngspice exits with 0 after a failed measurement, so any error line in the log fails the run.
 proc figures {log} {
