@@ -1,11 +1,10 @@
 # every cell, those of them with arcs, and the level shifters
 CELLS := INVHV_X1 BUFHV_X2 TAPHV FILLHV_1 LSCONV_X1 LSLC_X1
-TIMED := INVHV_X1 BUFHV_X2 LSCONV_X1 LSLC_X1
+# The slowest to characterise come first, so that make -j starts them first and no core idles at the end.
+TIMED := LSLC_X1 LSCONV_X1 BUFHV_X2 INVHV_X1
 SHIFTERS := LSCONV_X1 LSLC_X1
 CORNERS := typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C
 TYPICAL := typ_1p20V_3p30V_25C
-# two ngspice runs a half-step target
-HALF_JOBS ?= $(shell n=$$(nproc); echo $$(( n > 1 ? n / 2 : 1 )))
 
 KIT := $(PDK_ROOT)/ihp-sg13g2/libs.tech
 # Make stops here without the kit, since Magic would fall back to its minimum technology and write empty cells.
@@ -171,13 +170,13 @@ halfstep: $(HALFSTEP)
 $(HALFSTEP): halfstep/%: $(SHIFTERS:%=build/extracted/%.spice)
 	tclsh benches/halfstep.tcl $(subst /,_,$(*D))_$(shell echo $(*F) | tr A-Z a-z) $(*F) slow_1p08V_3p60V_125C 125
 
+# A half-step target runs two ngspice processes and the device study two, so the studies' make may start more
+# processes than there are cores, which keeps every core busy while a stated-step run has ended before its
+# half-step one.
 test: all
 	tclsh tests/all.tcl
 	$(MAKE) --no-print-directory domain
-	$(MAKE) --no-print-directory tap-pitch
-	$(MAKE) --no-print-directory devices
-	$(MAKE) --no-print-directory -O -j$(HALF_JOBS) crosscheck
-	$(MAKE) --no-print-directory -j$(HALF_JOBS) halfstep
+	$(MAKE) --no-print-directory -O -j$(shell nproc) tap-pitch devices crosscheck halfstep
 	@signoff run signoff/tulsync.toml; verdict=$$?; \
 	echo "signoff/pending, the items not met or not built yet:"; cat signoff/pending; \
 	tclsh scripts/spec_figures.tcl build/signoff/tulsync/report.json build/spec_figures.tcl && \

@@ -324,12 +324,25 @@ LSLC_X1      slow_1p08V_3p60V_125C    296.9
 The shifters take 1197.6 of the 1386.2 s that the twelve runs add up to, since
 their extracted netlists are larger and each edge is given 8 ns to settle.
 
-CI prints the same lines on every run. The plan's budget for views,
-characterisation and the block is 20 minutes on two cores, and the
-characterisation alone now takes 13 minutes of it. ``taskset -c 0,1 bash
-.ci/run`` on a clean clone took 8 min 44 s in all before the slow-edge and
-wake-up benches, the half-step check, the layouts of the level shifters and
-their characterisation. Since then CI has run on eight cores only, shared
-with other jobs, and the whole of CI on two cores is not measured. The
-flip-flops, with their constraint tables, are timed on two cores before
-stage B sizes them (review finding R7).
+CI prints the same lines on every run. ``taskset -c 0,1 bash .ci/run`` on a
+clean clone of commit cd15fcf, with the stage A block and the device study,
+took 61 min 53 s, over the 60 minutes that the plan allows.
+
+===============================  ==========  ==========================
+step                             seconds     budget of the plan
+===============================  ==========  ==========================
+views, characterisation, block   822         1200
+tests, studies, half-step check  about 810   180 for the own tests
+signoff run                      about 2077  1800
+===============================  ==========  ==========================
+
+The views step is the figure that CI printed. The split of the test step,
+2887 s in all, takes the signoff run as the sum of the times that its checks
+printed, since the steps inside the test step print no time of their own.
+
+In the signoff run the spec check took 1387 s and the faults check 466 s.
+Since then the Makefile starts the slowest characterisation first and runs
+the tap pitch, the device study, the second simulation and the half-step
+check under one make, so that no core waits while another finishes. That
+arrangement is not measured on two cores yet. The flip-flops, with their constraint tables,
+are timed on two cores before stage B sizes them (review finding R7).

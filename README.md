@@ -104,7 +104,7 @@ A new cell is entered in each place below.
 | Makefile, `CELLS` | every cell, whose GDS, LEF abstract, extracted netlist, Liberty cell and datasheet follow from this list |
 | Makefile, `TIMED` | each cell of `CELLS` with timing arcs, which scripts/characterize.tcl measures at every corner |
 | Makefile, `SHIFTERS` | every level shifter, whose standby leakage goes into Liberty and whose benches the half-step check runs again |
-| char/CELL.tcl | the settings that scripts/characterize.tcl and scripts/liberty.tcl read for each cell of `CELLS`, supplies and footprint always, inputs, outputs, functions, arcs and states for a cell with arcs, the output that carries the energy for a cell with two outputs, and the voltage ranges and standby bench of a level shifter |
+| char/CELL.tcl | the settings that scripts/characterize.tcl and scripts/liberty.tcl read for each cell of `CELLS`, supplies and footprint always, inputs, outputs, functions, arcs and states for a cell with arcs, the output that carries the energy for a cell with two outputs, a settling time for a slow cell, and the voltage ranges and standby bench of a level shifter |
 | signoff/tulsync.toml, `[library] cells` | each drawn cell, which signoff then judges with the library's defaults |
 | signoff/tulsync.toml, `[[cell]]` | a cell that departs from those defaults, such as one without logic (the rails bench and a reason), one with a VDDL pin (a bias for VDDL) or one without a layout (`layout = ""`) |
 | signoff/pending | a row for each check that the cell does not pass yet, with the cell's `library:cell` row removed |
