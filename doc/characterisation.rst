@@ -325,24 +325,25 @@ The shifters take 1197.6 of the 1386.2 s that the twelve runs add up to, since
 their extracted netlists are larger and each edge is given 8 ns to settle.
 
 CI prints the same lines on every run. ``taskset -c 0,1 bash .ci/run`` on a
-clean clone of commit cd15fcf, with the stage A block and the device study,
-took 61 min 53 s, over the 60 minutes that the plan allows.
+clean clone, with the stage A block and the device study, took the times
+below. For commit 9395098 the Makefile starts the slowest characterisation
+first and runs the tap pitch, the device study, the second simulation and
+the half-step check under one make, so that no core waits while another
+finishes.
 
-===============================  ==========  ==========================
-step                             seconds     budget of the plan
-===============================  ==========  ==========================
-views, characterisation, block   822         1200
-tests, studies, half-step check  about 810   180 for the own tests
-signoff run                      about 2077  1800
-===============================  ==========  ==========================
+=======================  ============  ============  ============
+step                     cd15fcf       9395098       plan, budget
+=======================  ============  ============  ============
+views                    822 s         801 s         1200 s
+test                     2887 s        2666 s
+spec check of signoff    1387 s        1418 s
+faults check of signoff  466 s         401 s
+whole of CI              61 min 53 s   57 min 50 s   60 min
+=======================  ============  ============  ============
 
-The views step is the figure that CI printed. The split of the test step,
-2887 s in all, takes the signoff run as the sum of the times that its checks
-printed, since the steps inside the test step print no time of their own.
-
-In the signoff run the spec check took 1387 s and the faults check 466 s.
-Since then the Makefile starts the slowest characterisation first and runs
-the tap pitch, the device study, the second simulation and the half-step
-check under one make, so that no core waits while another finishes. That
-arrangement is not measured on two cores yet. The flip-flops, with their constraint tables,
-are timed on two cores before stage B sizes them (review finding R7).
+The plan's budget of 180 s for the own tests cannot be read from CI's log,
+since the steps inside the test step print no time of their own. The checks
+of the signoff run of 9395098 printed 2004 s in all, more than the 1800 s of
+the plan, most of it in the specification's rows, and
+signoff/pending lists that. The flip-flops, with their constraint tables, are
+timed on two cores before stage B sizes them (review finding R7).
