@@ -189,18 +189,25 @@ proc power_groups {cell outputs} {
     return $found
 }
 
+# The keys of the first corner, which must differ from each other and be the same at every corner.
+proc same_at_every_corner {keys corner_names twice other} {
+    set first [lindex $keys 0]
+    if {[llength [lsort -unique $first]] != [llength $first]} {
+        error "$twice at [lindex $corner_names 0]"
+    }
+    foreach corner_keys [lrange $keys 1 end] corner [lrange $corner_names 1 end] {
+        if {$corner_keys ne $first} {
+            error "$other at $corner than at [lindex $corner_names 0]"
+        }
+    }
+    return $first
+}
+
 proc energy_lines {name cells corner_names outputs} {
     global timing_points
     set all [lmap cell $cells {power_groups $cell $outputs}]
-    set keys [lmap group [lindex $all 0] {lrange $group 0 2}]
-    if {[llength [lsort -unique $keys]] != [llength $keys]} {
-        error "$name has two internal_power groups for one arc and supply at [lindex $corner_names 0]"
-    }
-    foreach groups [lrange $all 1 end] corner [lrange $corner_names 1 end] {
-        if {[lmap group $groups {lrange $group 0 2}] ne $keys} {
-            error "$name has other internal_power groups at $corner than at [lindex $corner_names 0]"
-        }
-    }
+    set keys [same_at_every_corner [lmap groups $all {lmap group $groups {lrange $group 0 2}}] $corner_names \
+        "$name has two internal_power groups for one arc and supply" "$name has other internal_power groups"]
     set lines [list "" "## Energy" ""]
     if {$keys eq {}} {
         lappend lines "Liberty gives $name no internal energy."
@@ -465,15 +472,8 @@ proc datasheet_text {name corners macro sources {kit {}} {spec {}}} {
         }
     }
     set timings [lmap cell $cells {timing_arcs $cell $outputs}]
-    set arcs [lmap arc [lindex $timings 0] {lrange $arc 0 1}]
-    if {[llength [lsort -unique $arcs]] != [llength $arcs]} {
-        error "$name has two arcs between the same pins at [lindex $corner_names 0]"
-    }
-    foreach corner_timings [lrange $timings 1 end] corner [lrange $corner_names 1 end] {
-        if {[lmap arc $corner_timings {lrange $arc 0 1}] ne $arcs} {
-            error "$name has other arcs at $corner than at [lindex $corner_names 0]"
-        }
-    }
+    set arcs [same_at_every_corner [lmap corner_timings $timings {lmap arc $corner_timings {lrange $arc 0 1}}] $corner_names \
+        "$name has two arcs between the same pins" "$name has other arcs"]
     if {$arcs eq {}} {
         lappend lines "$name has no timing arcs."
     } else {
