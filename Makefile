@@ -164,7 +164,7 @@ $(CROSSCHECK): crosscheck/%: build/lib/tulsync_$(TYPICAL).lib $(EXTRACTED)
 	tclsh study/crosscheck/crosscheck.tcl $(TYPICAL) build/lib/tulsync_$(TYPICAL).lib $*
 
 # every transient bench of the shifters again at half its time step, one target a bench
-HALFSTEP := $(foreach bench,slow_edge wake standby powerup,$(SHIFTERS:%=halfstep/$(bench)/%))
+HALFSTEP := $(foreach bench,slow_edge wake standby powerup vddl_min,$(SHIFTERS:%=halfstep/$(bench)/%))
 .PHONY: $(HALFSTEP)
 halfstep: $(HALFSTEP)
 $(HALFSTEP): halfstep/%: $(SHIFTERS:%=build/extracted/%.spice)

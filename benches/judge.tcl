@@ -1,4 +1,5 @@
 source [file join [file dirname [file normalize [info script]]] .. scripts numbers.tcl]
+source [file join [file dirname [file normalize [info script]]] .. scripts bench.tcl]
 
 # node levels of the two valid states, in shares of VDDH
 # The inner pair lat_b and lat_nb is judged too, since a cell without X_N would otherwise pass a latch that
@@ -126,6 +127,12 @@ set edge_copies {r {low high} f {high low}}
 # copies of the wake-up bench, the state each holds and the state that A calls for
 set wake_copies {hh {high high} hl {high low} lh {low high} ll {low low}}
 
+# supplies of the wake-up bench, vddl_h of copies hh and lh, and vddl_l of copies hl and ll
+set wake_supplies {h l}
+
+# half the width of a bench window, volts
+set window 0.04
+
 # judged outputs of one copy, X_N where the cell has it
 proc outputs {values instance} {
     if {[dict exists $values ${instance}_x_n]} {
@@ -134,13 +141,42 @@ proc outputs {values instance} {
     return {x}
 }
 
-# 50% crossings of one output beyond those that its input calls for
-proc extra_crossings {values name expected} {
+# nodes whose 50% crossings are counted
+proc counted {values instance} {
+    concat [outputs $values $instance] {lat_b lat_nb}
+}
+
+# distance of one node's count of 50% crossings from the count that its input calls for
+proc crossing_error {values name expected} {
     set count [value $values ${name}_crossings]
     if {$count < 0 || abs($count - round($count)) > 1e-6} {
         error "$name crossed 50% $count times, which is no count"
     }
-    expr {max(0, round($count) - $expected)}
+    expr {abs(round($count) - $expected)}
+}
+
+# A copy whose node starts on the other side of half VDDH from its state started on the wrong branch, and
+# its crossing count would mean nothing.
+proc check_start {values instance state vdd} {
+    global valid
+    foreach node [counted $values $instance] {
+        set start [value $values ${instance}_${node}_start]
+        set high [expr {[dict get $valid $state $node] > 0.5}]
+        if {($start > $vdd / 2) != $high} {
+            error "$instance starts on the wrong branch, $node at $start V where the $state state holds it [expr {$high ? "high" : "low"}]"
+        }
+    }
+}
+
+# the window of one trip must lie within the sweep that found it, from 0 V to VDDL
+proc check_window {values name} {
+    global window
+    set trip [value $values sweep_${name}_trip]
+    set vddl [value $values sweep_vddl]
+    if {$trip - $window < 0 || $trip + $window > $vddl} {
+        error [format "the window of %s, %.4g to %.4g V, lies outside the sweep from 0 to %.4g V" \
+            $name [expr {$trip - $window}] [expr {$trip + $window}] $vddl]
+    }
 }
 
 # largest distance of one output from its level while it must stay there, in percent of VDDH
@@ -160,16 +196,21 @@ proc slow_edge {values arguments} {
     }
     set edges [lrange $arguments 0 [expr {$split - 1}]]
     set starts [lrange $arguments [expr {$split + 1}] end]
+    foreach copy [dict keys $edge_copies] {
+        check_window $values $copy
+    }
     set extra 0
     set error 0.0
     foreach run $edges {
         dict for {copy states} $edge_copies {
+            lassign $states before after
             set instance ${run}_$copy
-            foreach output [outputs $values $instance] {
-                set extra [expr {max($extra, [extra_crossings $values ${instance}_$output 1])}]
-            }
             set vdd [value $values ${instance}_vddh]
-            set error [expr {max($error, [state_error $values $instance [lindex $states 1] $vdd])}]
+            check_start $values $instance $before $vdd
+            foreach node [counted $values $instance] {
+                set extra [expr {max($extra, [crossing_error $values ${instance}_$node 1])}]
+            }
+            set error [expr {max($error, [state_error $values $instance $after $vdd])}]
         }
     }
     foreach run $starts {
@@ -182,26 +223,35 @@ proc slow_edge {values arguments} {
     dict create extra_crossings $extra state_error_pct $error
 }
 
-# wake-up ramps of VDDL
+# wake-up of VDDL, after the sweep that starts from the held states
 proc wake {values runs} {
-    global valid wake_copies
+    global valid wake_copies wake_supplies
     if {[llength $runs] == 0} {
         error "the wake-up judgement needs its runs"
+    }
+    foreach supply $wake_supplies {
+        check_window $values $supply
     }
     set extra 0
     set glitch 0.0
     set error 0.0
-    foreach run $runs {
+    foreach run [concat sweep $runs] {
         dict for {copy states} $wake_copies {
             lassign $states held called
             set instance ${run}_$copy
             set vdd [value $values ${instance}_vddh]
-            foreach output [outputs $values $instance] {
-                set extra [expr {max($extra, [extra_crossings $values ${instance}_$output [expr {$held ne $called}]])}]
-                if {$held eq $called} {
+            check_start $values $instance $held $vdd
+            if {$run eq "sweep"} {
+                continue
+            }
+            if {$held eq $called} {
+                foreach output [outputs $values $instance] {
                     set share [dict get $valid $held $output]
                     set glitch [expr {max($glitch, [excursion $values ${instance}_$output $share $vdd])}]
                 }
+            }
+            foreach node [counted $values $instance] {
+                set extra [expr {max($extra, [crossing_error $values ${instance}_$node [expr {$held ne $called}]])}]
             }
             set error [expr {max($error, [state_error $values $instance $called $vdd])}]
         }
@@ -210,6 +260,10 @@ proc wake {values runs} {
 }
 
 proc judge {kind text arguments} {
+    set failure [ngspice_failure $text]
+    if {$failure ne {}} {
+        error "ngspice: $failure"
+    }
     set values [printed $text]
     switch -- $kind {
         standby {standby $values $arguments}

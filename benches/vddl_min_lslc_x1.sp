@@ -28,7 +28,7 @@ while step lt 12
   end
   alterparam vl = $&volts
   reset
-  tran 100p 81n
+  tran 100p 81n 0 0.25n
   let supply = v(vddh)[0]
   * switched when X is above 90% of VDDH 39 ns after A rises and below 10% 39 ns after it falls, and X_N the opposite
   meas tran x_after_rise FIND v(x) AT=40n

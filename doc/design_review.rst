@@ -375,3 +375,101 @@ the sizing study (Sizing of the level shifters).
        within LU.a and LU.b. The row template states the rule.
      - open: the platform's tapcell.tcl and the stage C block
        (library:block:tap_free_rows).
+
+Findings of the probes of the drawn shifters and the third review
+-----------------------------------------------------------------
+
+Held-out probes ran the extracted LSLC_X1 and LSCONV_X1 away from the locked
+corners, with real slow ramps, DC starts, wake-up ramps and mismatch, and a
+reviewer then read the changed plan. The cases below are theirs, each with
+the part of this project that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - case
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R22
+     - The same-node feedback of LSLC_X1 forms a relaxation loop while A
+       dwells where MN2 pulls lat partly low. On 1 us ramps X crossed 50% of
+       VDDH 3 to 15 times at sf and fs, 125 C, and at ff, and up to hundreds
+       of times on slower ramps. The locked corners held only tt and ss, and
+       the 50 mV staircases stepped over a band about 40 mV wide.
+     - high
+     - The fast and two skewed corners are locked for the rows. The benches
+       ramp A at the real slope of a 1 us ramp through a window of 40 mV on
+       either side of its DC trip and hold it at levels 5 mV apart across
+       that window. The circuit fix, a Schmitt-trigger input stage, comes
+       with the next issue.
+     - The rows lslc_x1_slow_edge and lsconv_x1_slow_edge at six corners
+       with the new benches (Specification benches, section Slow edges).
+       Open: LSLC_X1 fails lslc_x1_slow_edge at four of the twelve
+       conditions, which signoff/pending lists with their figures, until the
+       Schmitt-trigger input and its fault slow_input_stage exist.
+   * - R23
+     - CI cannot hold the whole library at the cost of 36885a5, whose CI took
+       10,735 CPU seconds for six cells at three corners.
+     - high
+     - Fine steps only where a circuit decides, windows around each trip,
+       studies outside CI, and a CPU budget per step.
+     - The bench windows of this change and their CPU time per run
+       (Specification benches, section Cost). Open: the characteriser's
+       windows, the studies outside CI and the printed CPU time per step,
+       which come with the issue on characterisation cost.
+   * - R24
+     - An input stage on VDDL rises at VDDL's own slope during wake-up, so no
+       input stage can steepen a slow VDDL ramp for the latch.
+     - high
+     - An NMOS in series with each feedback stage's pull-down of LSLC_X1,
+       gated by the input's command for that node.
+     - The rows lslc_x1_wake and lsconv_x1_wake at six corners with a DC
+       trip per supply, the 10 us slope and held levels (Specification
+       benches, section Wake-up). LSLC_X1 fails lslc_x1_wake with up to 140
+       extra crossings, as the case predicts, and LSCONV_X1 meets it. Open:
+       the series NMOS and its fault ungated_feedback.
+   * - R25
+     - Real 30 us and 1 ms slopes through a window at every corner cost
+       several CI budgets.
+     - high
+     - CI runs the real slopes of 1 us (A) and 10 ns and 10 us (VDDL) and
+       held levels 5 mV apart for 0.2 us each. The 30 us and 1 ms slopes
+       run in the mismatch study.
+     - The measured CPU time of one run of each bench and the budget table
+       built from it (Specification benches, section Cost), and the row
+       library:ci:signoff_budget of signoff/pending. Open: the mismatch
+       study, outside CI.
+   * - R26
+     - With hysteresis in the input stage an operating point 60 mV before
+       the trip can land on the switched branch, the copy then makes no
+       crossing, and the judge passed zero crossings.
+     - medium
+     - Each copy's DC sweep starts from the rail that its input leaves, the
+       transient starts from that sweep's solution with node sets on every
+       inner node, a copy whose start is on the wrong branch fails, and any
+       count other than the one that the input calls for fails.
+     - judge-24 to judge-34 and judge-41 to judge-48: zero, one, two and
+       three crossings, unequal counts of two copies and two runs in both
+       orders, a copy that starts on the wrong branch, an aborted run, and
+       windows just inside and just outside their sweep.
+   * - R27
+     - signoff's block kind fails a switching port with no buffer or
+       inverter, and OpenSTA calls a level shifter neither, so the island's
+       1.2 V inputs fail that item.
+     - medium
+     - The island buffers outputs only, a 'tool:' row names exactly the
+       1.2 V inputs, and the domain check fails on any other port without a
+       BUFHV_X2 or INVHV cell.
+     - Open: the island block (library:cell rows and the island's issue).
+   * - R28
+     - signoff's routed check fails a row cell that no block uses, and a
+       synthesised island may leave some row cells out.
+     - low
+     - The bank block instantiates every row cell by name and stays the
+       routed check's block. The island is signed off by a configuration of
+       its own.
+     - signoff's routed check, whose uses items pass for the six drawn cells
+       in the bank block island_a. Open: the stage B cells and the island.

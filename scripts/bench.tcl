@@ -72,7 +72,14 @@ proc job_done {pipe folder} {
     incr running -1
 }
 
-# ngspice exits with 0 after some failures, so any error line in the log fails the run.
+# ngspice exits with 0 after some failures, so any error line in its log fails the run.
+proc ngspice_failure {text} {
+    if {[regexp -line -nocase {^.*(error|aborted|too small|singular).*$} $text line]} {
+        return [string trim $line]
+    }
+    return {}
+}
+
 proc checked_log {path} {
     if {![file readable $path]} {
         error "there is no log $path"
@@ -80,8 +87,9 @@ proc checked_log {path} {
     set file [open $path]
     set text [read $file]
     close $file
-    if {[regexp -line -nocase {^.*(error|aborted|too small|singular).*$} $text line]} {
-        error "[file dirname $path]: [string trim $line]"
+    set failure [ngspice_failure $text]
+    if {$failure ne {}} {
+        error "[file dirname $path]: $failure"
     }
     return $text
 }

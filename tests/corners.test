@@ -27,9 +27,9 @@ test corners-6 {a missing file is an error} -body {
     read_corners [file join $cases absent.toml]
 } -returnCodes error -match glob -result {cannot read *}
 
-test corners-7 {the locked limits hold the three corners of the plan} {
+test corners-7 {the locked limits hold the six corners of the plan} {
     dict keys [read_corners [file join [file dirname [info script]] .. signoff tulsync.limits.toml]]
-} {typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C}
+} {typ_1p20V_3p30V_25C slow_1p08V_3p00V_125C slow_1p08V_3p60V_125C fast_1p32V_3p60V_m40C sf_1p32V_3p60V_125C fs_1p32V_3p00V_125C}
 
 test corners-8 {a locked corner is found by its name} {
     dict get [locked_corner slow_1p08V_3p60V_125C] vddl

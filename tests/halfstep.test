@@ -84,31 +84,31 @@ test halfstep-17 {no figures fail} -body {
     step_verdicts {} {} $wake_limits
 } -returnCodes error -result {the judge gave no figures}
 
-# runs of the first LSLC_X1 and of LSCONV_X1 at slow_1p08V_3p60V_125C and 125 C, their printed lines
-# cut from the logs of tclsh benches/halfstep.tcl
-set slow_edge_runs {ramp_100n ramp_1u stair starts set_00 set_01 set_02 set_10 set_11 set_12 set_20 set_21 set_22}
+# runs of LSLC_X1 and LSCONV_X1 at sf_1p32V_3p60V_125C and 125 C, their printed lines cut from the logs of
+# tclsh benches/halfstep.tcl
+set slow_edge_runs {slope held starts set_00 set_01 set_02 set_10 set_11 set_12 set_20 set_21 set_22}
 set lslc_rows [bench_limits [file join $root signoff tulsync.limits.toml] slow_edge_lslc_x1]
 
 proc judged_step {name} {
     judge slow_edge [case_text $name.txt] $::slow_edge_runs
 }
 
-test halfstep-18 {X of the first LSLC_X1 crosses 11 times on the 1 us rise at 0.5 ns and at 0.25 ns} {
-    list [dict get [printed [case_text slow_edge_lslc_stated.txt]] ramp_1u_r_x_crossings] \
-        [dict get [printed [case_text slow_edge_lslc_halved.txt]] ramp_1u_r_x_crossings]
-} {11 11}
+test halfstep-18 {X of copy r of LSLC_X1 crosses 163 times in the held levels at 0.5 ns and 279 times at 0.25 ns} {
+    list [dict get [printed [case_text slow_edge_lslc_stated.txt]] held_r_x_crossings] \
+        [dict get [printed [case_text slow_edge_lslc_halved.txt]] held_r_x_crossings]
+} {163 279}
 
-# The staircase of copy r crosses once at 2 ns between its steps and 35 times at 1 ns, so the first
-# LSLC_X1 fails the check, while its row fails at both steps.
-test halfstep-19 {the crossing count of the first LSLC_X1 does not hold at half the step} {
+# The count of an oscillation that lasts through the held levels depends on the step, so LSLC_X1 fails the
+# check there, while its row fails at both steps.
+test halfstep-19 {the crossing count of an oscillating LSLC_X1 does not hold at half the step} {
     lmap row [step_verdicts [judged_step slow_edge_lslc_stated] [judged_step slow_edge_lslc_halved] $lslc_rows] {
         list [lindex $row 0] [format %.6g [lindex $row 1]] [format %.6g [lindex $row 2]] [lindex $row 3]
     }
-} {{extra_crossings 10 34 0} {state_error_pct 2.48772e-06 2.48782e-06 1}}
+} {{extra_crossings 320 304 0} {state_error_pct 1.01562e-05 1.01341e-05 1}}
 
 test halfstep-20 {the slow-edge figures of LSCONV_X1 hold at half the step} {
     set rows [bench_limits [file join $root signoff tulsync.limits.toml] slow_edge_lsconv_x1]
     lmap row [step_verdicts [judged_step slow_edge_lsconv_stated] [judged_step slow_edge_lsconv_halved] $rows] {
         list [lindex $row 0] [format %.6g [lindex $row 1]] [lindex $row 3]
     }
-} {{extra_crossings 0 1} {state_error_pct 2.48765e-06 1}}
+} {{extra_crossings 0 1} {state_error_pct 1.01446e-05 1}}
