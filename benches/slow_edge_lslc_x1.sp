@@ -147,7 +147,7 @@ foreach run slope held
   setplot dc1
 end
 
-* nine node sets of lat and lat_n with A held high in copy r and low in copy f, time step 10 ns
+* nine node sets of lat and lat_n with A held high in copy r and low in copy f, time step at most 50 ns
 alterparam lo_r = $&vl
 alterparam hi_r = $&vl
 alterparam lo_f = 0
@@ -161,7 +161,7 @@ foreach lat 0 1 2
     alterparam lat_n_r = $&level
     alterparam lat_n_f = $&level
     reset
-    tran 10n 2u 0 10n
+    tran 10n 2u 0 50n
     set run = set_{$lat}{$lat_n}
     let last = length(time) - 1
     foreach copy r f

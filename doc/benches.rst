@@ -97,6 +97,14 @@ switched and that every step stood at the middle of its interval, and gives
 the lowest VDDL that switched. A shifter that already switches at the bottom of
 the range reads 0.5 V.
 
+Each step's transient states a maximum step of 0.25 ns. Without one ngspice
+took 0.1 ns over the whole 81 ns, where the circuit moves for a few
+nanoseconds after each edge. A maximum step of 0.5 ns stopped on a time step
+too small in one mismatch sample at -40 C, where lat_n of LSLC_X1 hung near its
+switching point at 0.740 V, while 0.4 ns, 0.25 ns and 0.1 ns ran through with
+the same steps switching. On that sample 0.25 ns took 3.9 s against 5.3 s, and
+the half-step check holds the figure at 0.125 ns.
+
 Paper comparison
 ----------------
 
@@ -110,100 +118,138 @@ Slow edges
 
 Two copies of the cell run in each transient, with 20 fF on every output and
 VDDL on throughout. A of copy r rises from 0 V to VDDL and A of copy f falls
-from VDDL to 0 V. The edges are ramps of 100 ns and of 1 us, and a staircase
-stands in for the ramps of 10 us and 100 us. The staircase climbs from 0 V to
-VDDL in 27 steps of 1/27 of VDDL, which is 40 mV at the slow corners and
-44 mV at the typical one, and at most 50 mV up to a VDDL of 1.35 V. Each step
-rises in 0.5 ns and is held 1 us, so the staircase covers the whole band in
-which either shifter switches at every corner. Each transient runs on for
-10 us after its last step or the end of its ramp.
+from VDDL to 0 V. The bench spends its fine time steps only in a window of
+40 mV on either side of each copy's trip.
+
+1. A DC sweep moves A of one copy from the rail that it leaves to the other
+   rail in steps of 1/600 of VDDL, with the other copy's input at its starting
+   rail, and a second sweep does the same for the other copy. The trip is the
+   level of A at which X of that copy crosses half of VDDH. Each sweep follows
+   the branch that the copy holds, since ngspice starts each point from the
+   solution of the point before it.
+2. Every inner node of each copy is given the sweep's solution at its last
+   point at least 40 mV before the trip, as a node set, with .ic on lat and
+   lat_n. The transient starts there with A 40 mV before the trip, so that the
+   copy starts on the branch that it holds even where the input stage has
+   hysteresis.
+3. Run slope moves A through the window at the slope of a 1 us ramp from rail
+   to rail, which takes 67 ns at a VDDL of 1.2 V. Run held holds A at 17
+   levels 5 mV apart across the window for 0.2 us each. Each level is reached
+   in 0.5 ns. A held level stands in for a slower ramp, since a 1 ms ramp moves
+   A by only 0.24 mV in 0.2 us, and a sustained oscillation shows within a few
+   of its periods of tens of nanoseconds.
+4. After the window A goes to its rail in 50 ns, and the transient ends 100 ns
+   later.
+
+Each sweep moves one copy, for the reason given under Wake-up.
 
 Nine more transients start both copies from node sets of lat and lat_n, each
-at 0, VDDH/2 or VDDH, given with .ic. Copy r holds A high and copy f holds it
-low, and the transient runs 10 us. ngspice finds the operating point with the
-set nodes held and then lets them go. The deck uses .ic without uic, because
-on an extracted netlist a net has several pieces, which .ic reaches only
-without uic.
+at 0, VDDH/2 or VDDH, given with .ic, as before. Copy r holds A high and copy
+f holds it low, and each transient runs 2 us.
 
 =================  ===============================================================
 figure             meaning
 =================  ===============================================================
-extra_crossings    the largest count of 50% crossings of X or X_N in one edge,
-                   less the one crossing that the edge calls for
+extra_crossings    the largest distance, over every run, copy and counted node,
+                   of the count of 50% crossings from the one crossing that the
+                   edge calls for, so that a missing edge counts too
 state_error_pct    the largest node error of X, X_N, lat_b and lat_nb at the end
-                   of each edge transient and each node-set transient, against
-                   the state that A calls for
+                   of each window run and each node-set transient, against the
+                   state that A calls for
 =================  ===============================================================
 
-The deck counts the crossings itself. For every output it marks each time
-point at which the output stands above half of VDDH, and counts the changes
-of that mark from one time point to the next over the whole transient. A
-measure of the last crossing gives its time and not how many came before it,
-so it cannot serve. LSCONV_X1 has no X_N and is judged on X alone.
+The counted nodes are X, X_N where the cell has it, and the first stages lat_b
+and lat_nb. The deck counts the crossings itself. For every counted node it
+marks each time point at which the node stands above half of VDDH, and counts
+the changes of that mark over the whole transient.
+
+The judge fails a run in any of these cases, so that no figure stands for a
+run that did not judge the cell.
+
+* The log holds an ngspice error line, such as a time step too small or an
+  operating point that did not converge.
+* A window reaches past either end of its sweep, 0 V or VDDL, or the sweep
+  found no trip.
+* A copy starts on the wrong branch, with any counted node on the other side
+  of half of VDDH from the state that it holds.
 
 Wake-up
 -------
 
-Four copies of the cell share one VDDL. Each is set with VDDL on for 100 ns,
-as the standby bench sets it. VDDL and A then fall to 0 V in 10 ns, and after
-1 us at 0 V VDDL comes back. It returns in a ramp of 10 ns, in a ramp of
-10 us, or in the staircase of the slow-edge bench in place of a ramp of 1 ms.
-The transient runs on for 10 us after VDDL has reached its level.
+Four copies of the cell run in each transient.
 
-=====  ============  =====================  ===================
-copy   state held    A once VDDL is back    state A calls for
-=====  ============  =====================  ===================
-hh     high          tied to VDDL           high
-hl     high          at VSS                 low
-lh     low           tied to VDDL           high
-ll     low           at VSS                 low
-=====  ============  =====================  ===================
+=====  ============  =====================  ===================  ==========
+copy   state held    A once VDDL is back    state A calls for    supply
+=====  ============  =====================  ===================  ==========
+hh     high          tied to VDDL           high                 vddl_h
+lh     low           tied to VDDL           high                 vddl_h
+hl     high          at VSS                 low                  vddl_l
+ll     low           at VSS                 low                  vddl_l
+=====  ============  =====================  ===================  ==========
+
+Each supply has a trip, the level of VDDL at which the copy that changes state
+on it (lh or hl) crosses half of VDDH. A DC sweep of each supply from 0 V, with
+the other supply at 0 V, finds it. Node sets of the held states start each
+sweep, since with VDDL at 0 V both states of a copy are stable.
+
+Run fast starts from the sweeps' first point and ramps both supplies from 0 V
+to VDDL in 10 ns. Runs slope and held start each supply 40 mV before its trip,
+from the sweep's solution there, and move it through the window at the slope
+of a 10 us ramp (0.67 us at 1.2 V) or at 17 held levels 5 mV apart for 0.2 us
+each. The supply then goes to VDDL in 50 ns, and the transient ends 100 ns
+later. Crossings count as in the slow-edge bench, a missing edge included, and
+the same runs fail.
 
 =================  ===============================================================
 figure             meaning
 =================  ===============================================================
-extra_crossings    the largest count of 50% crossings of one output from the start
-                   of the ramp, less one where the held state differs from the
-                   state that A calls for
-glitch_pct         the largest distance of X or X_N from its held level while it
-                   must stay there, in copies hh and ll, in percent of VDDH
+extra_crossings    the largest distance of a count of 50% crossings from the one
+                   (lh, hl) or none (hh, ll) that A calls for
+glitch_pct         the largest distance of X or X_N from its held level in
+                   copies hh and ll during each run, in percent of VDDH
 state_error_pct    the largest node error of X, X_N, lat_b and lat_nb at the end
-                   of each transient, against the state that A calls for
+                   of each run, against the state that A calls for
 =================  ===============================================================
 
-The deck prints the highest and the lowest level of every output from the
-start of the ramp, and the judge takes the glitch from those of the outputs
-that must not move.
+Each supply is swept alone because the fallbacks of ngspice at the fold of one
+copy's branch solve the whole circuit again from the start, and may put
+another copy on its other branch. The glitch is taken from the transients
+alone for the same reason. A first version swept both supplies together and
+took the glitch from the sweeps too, and LSCONV_X1 read 100% at
+fs_1p32V_3p00V_125C and -40 C. The fold of copy lh had put copy ll on its other
+branch for three points of the sweep, while every transient of ll stayed
+within 5.8 uV of 0 V.
+
+A cell without a stable state beyond the end of its held branch stops a DC
+sweep there. LSLC_X1 has none in the band of A where its feedback loop
+oscillates (design review, R22), so at fast_1p32V_3p60V_m40C and -40 C the
+sweep of copy f of the slow-edge bench stops with its operating point
+unsolved, and the run fails.
 
 Time step
 ---------
 
-The time step is at most 0.5 ns while A or VDDL moves, because at coarser
-steps the first LSLC_X1 crossed once where finer steps showed eleven crossings
-(design review, R14). A step cannot be changed within one ngspice transient,
-so each deck states its steps on its tran lines and keeps the steps fine only
-where it must.
+The time step is at most 0.5 ns wherever A or VDDL is in its window, because
+at coarser steps the first LSLC_X1 crossed once where finer steps showed eleven
+crossings (design review, R14). Outside the windows no time is simulated at a
+fine step. A step cannot be changed within one ngspice transient, so each deck
+states its steps on its tran lines.
 
-=======================  =========================  =======================================
-transient                tran step and max step     what bounds the step while A or VDDL
-                                                    moves
-=======================  =========================  =======================================
-ramps of 10 ns to 10 us  0.5 ns                     the max step
-staircase, slow edges    2 ns                       the corners of each 0.5 ns step
-staircase, wake-up       10 ns                      the corners of each 0.5 ns step and of
-                                                    the 0.5 ns pieces of the 10 ns fall
-node sets                10 ns                      nothing moves
-=======================  =========================  =======================================
+=======================  =========================  =========================
+transient                tran step and max step     time points, LSCONV_X1
+                                                    at typ_1p20V_3p30V_25C
+=======================  =========================  =========================
+slow edges, slope        0.5 ns                     460
+slow edges, held         0.5 ns                     7,217
+node sets                10 ns, at most 50 ns       every 2 us run
+wake-up, fast            0.5 ns                     242
+wake-up, slope           0.5 ns                     1,681
+wake-up, held            0.5 ns                     7,218
+lowest VDDL, each step   0.1 ns, at most 0.25 ns    81 ns a step
+=======================  =========================  =========================
 
-ngspice lands on every corner of a piecewise-linear source, so a step that
-rises in 0.5 ns is never crossed in one time step. Between the steps the
-circuit is judged at the coarser step. In the staircase of the slow-edge
-bench ngspice stopped on a time step too small with 10 ns and 5 ns between
-the steps, for the first LSLC_X1 at slow_1p08V_3p00V_125C and -40 C. At 2 ns
-it ran through on the schematic netlist, but the sizing study's netlist of the
-same cell still stopped there at 19.1 us (Sizing of the level shifters, run
-robust), which signoff and the study count as a failed run. The redesigned
-cell runs through at every locked corner.
+ngspice lands on every corner of a piecewise-linear source, so a held level
+that is reached in 0.5 ns is never crossed in one time step.
 
 Half-step check
 ---------------
@@ -211,87 +257,38 @@ Half-step check
 A transient figure counts only if it holds at half its step.
 ``tclsh benches/halfstep.tcl BENCH CELL CORNER TEMPERATURE`` runs the bench's
 deck on build/extracted/CELL.spice, the netlist that signoff simulates, at
-one locked corner and temperature, once as
-it stands and once with the step and the max step of every tran line halved,
-and judges both logs with the bench's judgement. It fails unless the crossing
-counts are equal and every other figure stands on the same side of its row's
-limits in both runs. A tran line without a max step, a deck without a tran
-line, an ngspice error line, a figure that no row bounds and a figure missing
-from either run fail the check. Halving the tran lines leaves the 0.5 ns
-steps of the staircases as they are, whose corners bound the step there.
+one locked corner and temperature, once as it stands and once with the step
+and the max step of every tran line halved, and judges both logs with the
+bench's judgement. It fails unless the crossing counts are equal and every
+other figure stands on the same side of its row's limits in both runs. A tran
+line without a max step, a deck without a tran line, an ngspice error line, a
+figure that no row bounds and a figure missing from either run fail the check.
+Halving the tran lines leaves the 0.5 ns edges of the held levels as they are,
+and the DC sweeps too.
 
-At slow_1p08V_3p60V_125C and 125 C the check gave the results below on the
-extracted netlists, each from ``tclsh benches/halfstep.tcl BENCH CELL
-slow_1p08V_3p60V_125C 125``. ``make halfstep``, which ``make test`` runs,
-repeats all eight, and took 6 min 17 s with four benches at once.
+``make halfstep``, which ``make test`` runs, checks the slow-edge, wake-up,
+standby, power-up and lowest-VDDL benches of both shifters at
+slow_1p08V_3p60V_125C and 125 C.
 
-=====================  ======  ==========================================
-bench                  result  figures at the stated step and at half
-=====================  ======  ==========================================
-slow_edge_lslc_x1      passes  extra_crossings 0 and 0
-slow_edge_lsconv_x1    passes  extra_crossings 0 and 0
-wake_lslc_x1           passes  extra_crossings 0 and 0
-wake_lsconv_x1         passes  extra_crossings 0 and 0
-standby_lslc_x1        passes  hold_error_pct 2.4e-6 % at both
-standby_lsconv_x1      passes  hold_error_pct 2.4e-6 % at both
-powerup_lslc_x1        passes  state_error_pct 2.4e-6 % at both
-powerup_lsconv_x1      passes  state_error_pct 2.4e-6 % at both
-=====================  ======  ==========================================
+HALFSTEP_TABLE
 
-The rows of LSLC_X1 are those of the cell with the feedback stage. On the
-schematic netlists, before the layouts, the first LSLC_X1 failed the check on
-slow_edge_lslc_x1, with 10 extra crossings at the stated step and 34 at half,
-because its rising staircase crossed once at 2 ns between the steps and 35
-times at 1 ns. Its row failed at both steps.
+At sf_1p32V_3p60V_125C and 125 C, where LSLC_X1 oscillates,
+``tclsh benches/halfstep.tcl slow_edge_lslc_x1 LSLC_X1 sf_1p32V_3p60V_125C
+125`` fails the check: 320 extra crossings at 0.5 ns and 304 at 0.25 ns. X of
+copy r crossed 163 times in the held levels at 0.5 ns and 279 times at
+0.25 ns, and on the 1 us slope once at 0.5 ns and three times at 0.25 ns. The
+row fails at both steps. LSCONV_X1 holds there with no extra crossing at either
+step.
 
-Slow edges and wake-up after extraction
----------------------------------------
+Results at six corners
+----------------------
 
-``signoff run signoff/tulsync.toml`` ran each of the four benches on the
-extracted netlists at the three locked corners, each at -40 C and at 125 C,
-as the at key of their rows asks. The table gives the worst of the six runs
-of each row. LSLC_X1 is the cell with the feedback stage.
+RESULTS_SECTION
 
-===========================  ==========================  ==========================  =========
-row                          LSLC_X1                     LSCONV_X1                   limit
-===========================  ==========================  ==========================  =========
-slow-edge crossings          0                           0                           0
-slow-edge state error        6.3e-6 %                    6.3e-6 %                    10 %
-wake-up crossings            0                           0                           0
-wake-up glitch               3.3e-4 %                    9.0e-5 %                    10 %
-wake-up state error          7.8e-6 %                    7.9e-6 %                    10 %
-===========================  ==========================  ==========================  =========
+Cost
+----
 
-The first LSLC_X1 failed both crossing rows at every locked corner and
-temperature in ``signoff sim signoff/tulsync.toml slow_edge_lslc_x1
-slow_edge_lsconv_x1 wake_lslc_x1 wake_lsconv_x1 --schematic -j 2``, with 2 to
-10 extra crossings on the slow edges and 2 to 94 on the wake-up ramps. Its X
-crossed 50% 11 times on the 1 us rise of A at typ_1p20V_3p30V_25C and at
-slow_1p08V_3p60V_125C, both at 125 C, and 93 times on the 10 us wake-up ramp
-from the low state with A tied to VDDL at slow_1p08V_3p60V_125C, 125 C. None
-of these runs settled in the third state that the design review reports at
-ss, VDDH 3.6 V, 125 C. Every run ended in the state that A calls for, the
-nine node sets included, and so did a transient of 10 us started from lat at
-1.66 V and lat_n at 2.83 V with A high at that corner. The fault
-cross_gated_feedback, which restores the first cell's gating, fails the
-lslc_x1_slow_edge row with 10 crossings at slow_1p08V_3p60V_125C, 125 C.
-
-That signoff sim run on the first cell took 717 s on two cores (``taskset -c
-0,1``), while other jobs ran on the machine's other cores. The sum of the
-runs of each bench is below.
-
-=====================  ====================
-bench                  six runs, one core
-=====================  ====================
-slow_edge_lslc_x1      343 s
-slow_edge_lsconv_x1    167 s
-wake_lslc_x1           558 s
-wake_lsconv_x1         352 s
-=====================  ====================
-
-The oscillations of the first LSLC_X1 kept ngspice at small steps. The time
-of the benches on the redesigned cell is the spec check's in the step times
-that CI prints.
+COST_SECTION
 
 Skewed process corners
 ----------------------
@@ -330,14 +327,20 @@ standby run at slow_1p08V_3p00V_125C the farthest node was o1_lat_b at
 90.228 nV, which over 3.0 V is 3.0076e-6 %, the 3.00758e-06 % that the
 lslc_x1_standby_hold row reported.
 
-tests/judge.test also holds the slow-edge and wake-up judgements to cases
-written for them. One extra crossing must read 1, a glitch of 0.3333 V at
-3.3 V must read 10.1% and one of 0.3267 V 9.9%, each worst figure must come
-out the same in either order of the runs, and a missing, fractional or
-garbled value and a missing log must fail. tests/halfstep.test checks the
-halving of tran lines, the reading of benches and limits, and the comparison
-of figures. Its last cases are the printed lines of two runs of
-``tclsh benches/halfstep.tcl`` at slow_1p08V_3p60V_125C and 125 C. X of the
-first LSLC_X1 crosses 11 times on the 1 us rise at 0.5 ns and at 0.25 ns,
-while its rising staircase crosses once at 2 ns between the steps and 35
-times at 1 ns, so that it fails the half-step check. LSCONV_X1 passes it.
+tests/judge.test holds the slow-edge and wake-up judgements to the printed
+lines of signoff's runs of the four benches at typ_1p20V_3p30V_25C and -40 C,
+edited one value at a time. No crossing, two and three crossings where one is
+called for must read 1, 1 and 2, unequal counts of the two copies and of two
+runs must give the same worst in either order, a final level 0.331 V from
+3.3 V must read 10.03% and one 0.329 V off 9.9697%, and a glitch of 0.3333 V
+must read 10.1% and one of 0.3267 V 9.9%. A copy that starts on the wrong
+branch, an ngspice line of an aborted run, a window 1 mV past either end of
+its sweep, a missing trip and a missing, fractional or garbled value fail,
+while windows 1 mV inside both ends pass.
+
+tests/halfstep.test checks the halving of tran lines, the reading of benches
+and limits, and the comparison of figures. Its last cases are the printed
+lines of two runs of ``tclsh benches/halfstep.tcl`` at sf_1p32V_3p60V_125C
+and 125 C, where LSLC_X1 oscillates in the held levels. X of its copy r
+crosses 163 times at 0.5 ns and 279 times at 0.25 ns, so that it fails the
+half-step check while its row fails at both steps. LSCONV_X1 passes it.
