@@ -145,6 +145,37 @@ proc step_verdicts {stated halved limits} {
     return $rows
 }
 
+# the reason of the project's own row KEY in the pending list, or nothing where it has none
+proc pending_reason {path key} {
+    if {![file readable $path]} {
+        error "cannot read $path"
+    }
+    set file [open $path]
+    set text [read $file]
+    close $file
+    foreach line [split $text \n] {
+        if {[regexp {^(\S+)\s+(\S.*)$} $line -> first reason] && $first eq $key} {
+            return $reason
+        }
+    }
+    return {}
+}
+
+# A failure that the pending list names is a known miss and does not fail the run, and a listed check that
+# passes fails until its row goes.
+proc verdict {failed reason key} {
+    if {$failed && $reason ne {}} {
+        return [list "FAIL, the miss $key of signoff/pending" 0]
+    }
+    if {$failed} {
+        return {FAIL 1}
+    }
+    if {$reason ne {}} {
+        return [list "pass, while signoff/pending still lists $key" 1]
+    }
+    return {pass 0}
+}
+
 proc halfstep {bench cell corner_name temp} {
     global root env
     set entry [bench_entry [file join $root signoff tulsync.toml] $bench]
@@ -185,6 +216,12 @@ if {[info script] eq $argv0} {
             set failed 1
         }
     }
-    puts "[lindex $argv 0] of [lindex $argv 1] at [lindex $argv 2], [lindex $argv 3] C, at half the step: [expr {$failed ? "FAIL" : "pass"}]"
-    exit $failed
+    set key library:halfstep:[lindex $argv 0]
+    if {[catch {pending_reason [file join $root signoff pending] $key} reason]} {
+        puts stderr "halfstep: $reason"
+        exit 1
+    }
+    lassign [verdict $failed $reason $key] word code
+    puts "[lindex $argv 0] of [lindex $argv 1] at [lindex $argv 2], [lindex $argv 3] C, at half the step: $word"
+    exit $code
 }

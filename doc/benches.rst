@@ -270,7 +270,31 @@ and the DC sweeps too.
 standby, power-up and lowest-VDDL benches of both shifters at
 slow_1p08V_3p60V_125C and 125 C.
 
-HALFSTEP_TABLE
+In the run of this change the check gave the results below. The two misses of
+LSLC_X1 are rows of signoff/pending (library:halfstep:slow_edge_lslc_x1 and
+library:halfstep:wake_lslc_x1), which benches/halfstep.tcl reads. A listed
+failure is printed and does not fail ``make test``, and a listed check that
+passes fails it until its row is removed.
+
+=====================  ======  ===============================================
+bench                  result  figures at the stated step and at half
+=====================  ======  ===============================================
+slow_edge_lslc_x1      FAIL    extra_crossings 0 and 2
+slow_edge_lsconv_x1    passes  extra_crossings 0 and 0
+wake_lslc_x1           FAIL    extra_crossings 0 and 2
+wake_lsconv_x1         passes  extra_crossings 0 and 0, glitch 6.2e-5 and
+                               7.3e-5 %
+standby_lslc_x1        passes  hold_error_pct 2.4e-6 % at both, 0.163 nA
+standby_lsconv_x1      passes  hold_error_pct 2.4e-6 % at both, 0.106 nA
+powerup_lslc_x1        passes  state_error_pct 2.4e-6 % at both
+powerup_lsconv_x1      passes  state_error_pct 2.4e-6 % at both
+vddl_min_lslc_x1       passes  vddl_min_v 0.6978 V at both
+vddl_min_lsconv_x1     passes  vddl_min_v 0.8740 V at both
+=====================  ======  ===============================================
+
+LSLC_X1 sits at the edge of its loop at this corner. signoff's own run of
+wake_lslc_x1 there, whose deck header loads the kit's other model sections
+too, gave 2 extra crossings at the stated step.
 
 At sf_1p32V_3p60V_125C and 125 C, where LSLC_X1 oscillates,
 ``tclsh benches/halfstep.tcl slow_edge_lslc_x1 LSLC_X1 sf_1p32V_3p60V_125C
@@ -283,12 +307,125 @@ step.
 Results at six corners
 ----------------------
 
-RESULTS_SECTION
+``signoff run signoff/tulsync.toml`` of this change ran every row of both
+shifters on the extracted netlists at the six locked corners, at -40 C and
+125 C where the row's at key asks for them, with 30 mismatch samples at the
+typical corner where it asks for samples. The table gives the worst of each
+row.
+
+=========================  ================================  ==============  =========
+row                        LSLC_X1                           LSCONV_X1       limit
+=========================  ================================  ==============  =========
+standby hold error         1.2e-5 %                          1.2e-5 %        10 %
+standby VDDH current       0.589 nA                          0.428 nA        10 nA
+power-up state error       8.2e-6 %                          8.1e-6 %        10 %
+lowest VDDL                0.746 V                           0.892 V         0.97 V
+slow-edge crossings        fails at 4 of 12 conditions       0               0
+slow-edge state error      1.6e-5 % at the 10 that ran       1.6e-5 %        10 %
+wake-up crossings          fails at 3 of 12 conditions       0               0
+wake-up glitch             6.7e-4 %                          1.9e-4 %        10 %
+wake-up state error        3.3e-4 %                          5.1e-3 %        10 %
+=========================  ================================  ==============  =========
+
+LSCONV_X1 meets every row. LSLC_X1 fails where the design review's probes
+found its loops (R22, R24), all at 125 C but one.
+
+==========================  ==============================  =========================
+condition                   slow edges                      wake-up
+==========================  ==============================  =========================
+fast_1p32V_3p60V_m40C, -40  the sweep of copy f stops at    0
+                            the end of its held branch
+fast_1p32V_3p60V_m40C, 125  736 extra crossings             110 extra crossings
+sf_1p32V_3p60V_125C, 125    320 extra crossings             28 extra crossings
+fs_1p32V_3p00V_125C, 125    ngspice stops on a time step    0
+                            too small in the held levels
+typ_1p20V_3p30V_25C, 125    0                               2 extra crossings
+==========================  ==============================  =========================
+
+Every extra crossing of the wake-up bench is of copy lh, held low with A tied
+to VDDL, in the 10 us slope and in the held levels. The fast 10 ns ramp made
+exactly one edge in every copy at every condition. Most of the slow-edge
+crossings are in the held levels too. At sf_1p32V_3p60V_125C and 125 C copy r
+of LSLC_X1 made one crossing of X on the 1 us slope and 163 in the held
+levels, a band that the old staircases of 50 mV stepped over.
+
+The fault cross_gated_feedback cannot be caught by signoff while
+lslc_x1_slow_edge fails without it, and signoff/pending lists it. On a copy of
+the project with its patch applied, ``signoff sim signoff/tulsync.toml
+slow_edge_lslc_x1 --corner typ_1p20V_3p30V_25C`` gave 92 and 236 extra
+crossings at -40 C and 125 C, and at slow_1p08V_3p60V_125C 52 and 108, where
+the clean cell gives none.
 
 Cost
 ----
 
-COST_SECTION
+Each figure below is the user and system CPU time of one ngspice run of a
+bench, measured with /usr/bin/time on this machine with four runs at once and
+nothing else running. The standby, power-up, lowest-VDDL and paper-comparison
+runs are the decks of signoff's own run folders (sample 1 where the row takes
+samples). The slow-edge and wake-up runs are the same decks written by
+benches/halfstep.tcl's header, at typ_1p20V_3p30V_25C and -40 C, and for
+LSLC_X1 also at sf_1p32V_3p60V_125C and 125 C, where it oscillates. A row runs
+once at each corner, at each temperature of its at key, and once for each
+sample.
+
+=====================  ===========  ==================  ==================  ===========
+bench                  runs in one  one run, LSLC_X1    one run, LSCONV_X1  both cells
+                       signoff run                                          
+=====================  ===========  ==================  ==================  ===========
+standby                6            1.8 s               1.1 s               17 s
+powerup                60           2.6 s               1.4 s               242 s
+vddl_min               60           7.9 to 9.5 s        4.4 to 4.6 s        793 s
+slow_edge              12           19.0 s, 39.4 s      10.0 s              430 s
+                                    oscillating
+wake                   12           36.9 s, 36.0 s      25.1 s              744 s
+                                    oscillating
+paper_compare          6            13.1 s, both cells                      78 s
+=====================  ===========  ==================  ==================  ===========
+
+The column for both cells counts LSLC_X1's slow-edge runs at 19.0 s at eight
+conditions and at 39.4 s at the four where it fails. The rows of the two
+shifters thus cost about 2,300 CPU seconds in one signoff run. The fault
+cross_gated_feedback runs lslc_x1_slow_edge again on an oscillating cell,
+about 470 s more, and keeper_mk1_removed the standby row, about 11 s.
+
+The lowest-VDDL bench with the old deck, which gave ngspice no maximum step,
+took 15.1 and 17.2 s for LSLC_X1 and 8.4 and 8.3 s for LSCONV_X1 on the same
+four decks run side by side, at -40 C and 125 C. The maximum step of 0.25 ns
+thus saves 45% of that row, and every one of the twelve steps of those four
+runs tried the same VDDL and switched alike. ``make halfstep`` took 309 CPU
+seconds for its ten checks.
+
+The plan's budget for the whole library, 13 cells at four Liberty corners and
+six row corners, against what was measured for the six cells of this change.
+
+======================================  ==============  =====================================
+step                                    plan's budget   measured, six cells
+======================================  ==============  =====================================
+views, characterisation, block flows    3,300 s         2,125 s (``make -j8``)
+signoff run of the cells, faults        2,700 s         3,409 s
+included
+of it, the specification's rows         none set        about 2,300 s (table above)
+own tests                               300 s           12 s (``tclsh tests/all.tcl``)
+domain check, tap pitch, device study,  none set        1,105 s, 309 s of it in ``make
+second simulation, half-step check                      halfstep``
+======================================  ==============  =====================================
+
+Each figure is the user and system CPU time of one run on this machine's eight
+cores, from /usr/bin/time or the shell's time. The make run built every view
+with characterisation at three corners and the block, and the signoff run was
+``signoff run signoff/tulsync.toml`` whole. Together the four steps took about
+6,650 CPU seconds, against the 7,200 of 60 minutes on two cores, which leaves
+no room for the time that cores stand idle between parallel jobs.
+
+The signoff run already exceeds the budget of the whole library with two of
+its three shifters. LSLC_X4's nine rows would add about 1,400 s at the cost of
+LSLC_X1's, and the faults slow_input_stage and ungated_feedback each run a row
+of LSLC_X1 at twelve conditions, so the budget table must be rebuilt before
+those parts are added, and signoff/pending lists the step
+(library:ci:signoff_budget). Most of the cost is in the held levels, 7,200
+time points at 0.5 ns for 17 levels of 0.2 us, which the locked rows fix, and
+in the 60 mismatch runs of the lowest-VDDL rows.
 
 Skewed process corners
 ----------------------

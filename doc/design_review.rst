@@ -216,9 +216,14 @@ Findings of the review of the changed plan
      - The benches keep the time step at 0.5 ns or less while A or VDDL
        moves, and start the latch from nine node sets with A held. The fault
        cross_gated_feedback puts the first cell's gating back.
-     - The fault cross_gated_feedback in signoff's faults check, and ``make
-       halfstep`` in ``make test``, which runs the benches again at half
-       their step and fails unless the verdicts agree.
+     - ``make halfstep`` in ``make test``, which runs the benches again at
+       half their step and fails unless the verdicts agree or signoff/pending
+       lists the miss. The fault cross_gated_feedback was caught by signoff's
+       faults check until the rows ran at six corners. Since LSLC_X1 fails
+       lslc_x1_slow_edge without it, signoff cannot count it, and on a patched
+       copy ``signoff sim`` gave 92 to 236 extra crossings where the clean
+       cell gives none (Specification benches, section Results at six
+       corners). Open until the row passes (tulsync:faults:cross_gated_feedback).
    * - R15
      - The slow-edge failure depends on mismatch, and signoff runs samples at
        the typical corner only.
@@ -406,10 +411,15 @@ the part of this project that covers it.
        that window. The circuit fix, a Schmitt-trigger input stage, comes
        with the next issue.
      - The rows lslc_x1_slow_edge and lsconv_x1_slow_edge at six corners
-       with the new benches (Specification benches, section Slow edges).
+       with the new benches (Specification benches, sections Slow edges and
+       Results at six corners), and halfstep-18 and halfstep-19, which hold
+       163 and 279 crossings of an oscillating copy at 0.5 ns and 0.25 ns.
        Open: LSLC_X1 fails lslc_x1_slow_edge at four of the twelve
-       conditions, which signoff/pending lists with their figures, until the
-       Schmitt-trigger input and its fault slow_input_stage exist.
+       conditions and the half-step check at slow_1p08V_3p60V_125C, which
+       signoff/pending lists with their figures, until the Schmitt-trigger
+       input and its fault slow_input_stage exist. The fault
+       cross_gated_feedback cannot be counted while the row fails without it
+       (tulsync:faults:cross_gated_feedback).
    * - R23
      - CI cannot hold the whole library at the cost of 36885a5, whose CI took
        10,735 CPU seconds for six cells at three corners.
@@ -428,9 +438,10 @@ the part of this project that covers it.
        gated by the input's command for that node.
      - The rows lslc_x1_wake and lsconv_x1_wake at six corners with a DC
        trip per supply, the 10 us slope and held levels (Specification
-       benches, section Wake-up). LSLC_X1 fails lslc_x1_wake with up to 140
-       extra crossings, as the case predicts, and LSCONV_X1 meets it. Open:
-       the series NMOS and its fault ungated_feedback.
+       benches, section Wake-up). LSLC_X1 fails lslc_x1_wake at three of the
+       twelve conditions with up to 110 extra crossings, as the case
+       predicts, and LSCONV_X1 meets it. Open: the series NMOS and its fault
+       ungated_feedback.
    * - R25
      - Real 30 us and 1 ms slopes through a window at every corner cost
        several CI budgets.

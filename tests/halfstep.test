@@ -112,3 +112,21 @@ test halfstep-20 {the slow-edge figures of LSCONV_X1 hold at half the step} {
         list [lindex $row 0] [format %.6g [lindex $row 1]] [lindex $row 3]
     }
 } {{extra_crossings 0 1} {state_error_pct 1.01446e-05 1}}
+
+# misses listed in the pending list
+test halfstep-21 {a row of the pending list gives its reason} {
+    pending_reason [file join $halfstep_cases pending] library:halfstep:wake_cell
+} {the wake-up figures of the cell do not hold at half the step}
+
+test halfstep-22 {a check that no row names has no reason, even where a row holds its name in the reason} {
+    list [pending_reason [file join $halfstep_cases pending] library:halfstep:slow_edge_cell] \
+        [pending_reason [file join $halfstep_cases pending] wake]
+} {{} {}}
+
+test halfstep-23 {a missing pending list fails} -body {
+    pending_reason [file join $halfstep_cases absent] library:halfstep:wake_cell
+} -returnCodes error -match glob -result {cannot read *absent}
+
+test halfstep-24 {a listed failure is a miss, an unlisted one fails, and a listed pass fails until its row goes} {
+    list [verdict 1 reason key] [verdict 1 {} key] [verdict 0 reason key] [verdict 0 {} key]
+} {{{FAIL, the miss key of signoff/pending} 0} {FAIL 1} {{pass, while signoff/pending still lists key} 1} {pass 0}}

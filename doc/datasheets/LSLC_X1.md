@@ -109,15 +109,15 @@ signoff's spec check runs the benches of the specification's rows on the extract
 
 | Row | What it judges | Result |
 |---|---|---|
-| lslc_x1_standby_hold | LSLC_X1 with VDDL and A at 0 V: worst distance of X and X_N from the held state, at the DC operating point and after 1 s | pass, 2.99302e-06 % (at most 10) at slow_1p08V_3p00V_125C; 3 values from 1.1083e-08 to 2.993e-06 |
-| lslc_x1_standby_current | LSLC_X1 with VDDL and A at 0 V: VDDH current in either held state | pass, 0.163121 nA (at most 10) at slow_1p08V_3p60V_125C; 3 values from 0.0011969 to 0.16312 |
+| lslc_x1_standby_hold | LSLC_X1 with VDDL and A at 0 V: worst distance of X and X_N from the held state, at the DC operating point and after 1 s | pass, 1.22167e-05 % (at most 10) at fs_1p32V_3p00V_125C; 6 values from 1.1083e-08 to 1.2217e-05 |
+| lslc_x1_standby_current | LSLC_X1 with VDDL and A at 0 V: VDDH current in either held state | pass, 0.588797 nA (at most 10) at sf_1p32V_3p60V_125C; 6 values from 0.0011969 to 0.5888 |
 | lslc_x1_powerup | LSLC_X1 after VDDH ramps up with VDDL at 0 V: worst distance of X and X_N from a valid complementary state | pass, 8.15152e-06 % (at most 10) at typ_1p20V_3p30V_25C temp=125 sample 7; 60 values from 1.8182e-08 to 8.1515e-06 |
 | lslc_x1_vddl_min | LSLC_X1: lowest VDDL at which A still switches X both ways, with VDDH at 3.6 V | pass, 0.74584 V (at most 0.97) at typ_1p20V_3p30V_25C temp=-40 vdd=3.6 sample 13; 60 values from 0.61772 to 0.74584 |
-| lslc_x1_slow_edge | LSLC_X1 with VDDL on, A ramping over 100 ns and 1 us both ways, and in steps of at most 50 mV held 1 us each across the switching band in place of the 10 us and 100 us ramps, time step at most 0.5 ns while A moves: 50% crossings of X and X_N beyond one per input edge | pass, 0 crossings (at most 0) at typ_1p20V_3p30V_25C temp=-40; 6 values from 0 to 0 |
-| lslc_x1_slow_edge_state | LSLC_X1: worst distance of X and X_N and the first stages from the state that A calls for, 10 us after each slow edge or staircase, and 10 us after starting from each of nine node sets of lat and lat_n (0, VDDH/2 and VDDH each) with A held high and held low | pass, 6.29958e-06 % (at most 10) at typ_1p20V_3p30V_25C temp=125; 6 values from 2.3803e-09 to 6.2996e-06 |
-| lslc_x1_wake | LSLC_X1 from each held state with VDDL at 0 V, VDDL ramping up over 10 ns and 10 us, and in steps of at most 50 mV held 1 us each in place of a 1 ms ramp, with A tied to VDDL or to VSS, time step at most 0.5 ns while VDDL moves: 50% crossings of X and X_N beyond the one that A calls for | pass, 0 crossings (at most 0) at typ_1p20V_3p30V_25C temp=-40; 6 values from 0 to 0 |
-| lslc_x1_wake_glitch | LSLC_X1 during the same wake-up ramps: largest excursion of an output that must not change, in % of VDDH | pass, 0.000333333 % (at most 10) at slow_1p08V_3p00V_125C temp=-40; 6 values from 9.0401e-05 to 0.00033333 |
-| lslc_x1_wake_state | LSLC_X1: worst distance of X and X_N and the first stages from the state that A calls for, 10 us after each wake-up ramp or staircase | pass, 7.83582e-06 % (at most 10) at typ_1p20V_3p30V_25C temp=125; 6 values from 1.3001e-06 to 7.8358e-06 |
+| lslc_x1_slow_edge | LSLC_X1 with VDDL on: A at the real slope of a 1 us ramp both ways through a window of 40 mV on either side of its trip, which a DC sweep from the rail that A leaves finds, and held at levels 5 mV apart across that window for 0.2 us each, which stands in for slower ramps, time step at most 0.5 ns in the window: 50% crossings of X and X_N and of the first stages other than exactly one per input edge | error, 2 of 12 runs gave no value: at fast_1p32V_3p60V_m40C temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/signoff/tulsync/spec/slow_edge_lslc_x1/fast_1p32V_3p60V_m40C_temp_-40/run.log |
+| lslc_x1_slow_edge_state | LSLC_X1: worst distance of X and X_N and the first stages from the state that A calls for, after each slow edge with A at its rail, and after starting from each of nine node sets of lat and lat_n (0, VDDH/2 and VDDH each) with A held high and held low | error, 2 of 12 runs gave no value: at fast_1p32V_3p60V_m40C temp=-40, ngspice: Error: Transient op failed, timestep too small, Error: The operating point could not be simulated successfully. and 4 more; see build/signoff/tulsync/spec/slow_edge_lslc_x1/fast_1p32V_3p60V_m40C_temp_-40/run.log |
+| lslc_x1_wake | LSLC_X1 from each held state with VDDL at 0 V, A tied to VDDL or to VSS: VDDL ramping up over 10 ns, at the real slope of a 10 us ramp through a window of 40 mV on either side of its trip, and held at levels 5 mV apart across that window for 0.2 us each, which stands in for slower ramps, time step at most 0.5 ns in the window: 50% crossings of X and X_N and of the first stages other than the number that A calls for (one or none) | fail, 110 crossings (at most 0) at fast_1p32V_3p60V_m40C temp=125; 12 values from 0 to 110, 3 outside |
+| lslc_x1_wake_glitch | LSLC_X1 during the same wake-up ramps: largest excursion of an output that must not change, in % of VDDH | pass, 0.000666667 % (at most 10) at slow_1p08V_3p00V_125C temp=-40; 12 values from 6.937e-05 to 0.00066667 |
+| lslc_x1_wake_state | LSLC_X1: worst distance of X and X_N and the first stages from the state that A calls for, after each wake-up ramp with VDDL at its rail | pass, 0.000333333 % (at most 10) at slow_1p08V_3p00V_125C temp=125; 12 values from 2.6951e-05 to 0.00033333 |
 
 ## Beside the kit's cells
 
