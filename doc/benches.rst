@@ -235,18 +235,18 @@ crossings (design review, R14). Outside the windows no time is simulated at a
 fine step. A step cannot be changed within one ngspice transient, so each deck
 states its steps on its tran lines.
 
-=======================  =========================  =========================
-transient                tran step and max step     time points, LSCONV_X1
-                                                    at typ_1p20V_3p30V_25C
-=======================  =========================  =========================
-slow edges, slope        0.5 ns                     460
-slow edges, held         0.5 ns                     7,217
-node sets                10 ns, at most 50 ns       every 2 us run
-wake-up, fast            0.5 ns                     242
-wake-up, slope           0.5 ns                     1,681
-wake-up, held            0.5 ns                     7,218
-lowest VDDL, each step   0.1 ns, at most 0.25 ns    81 ns a step
-=======================  =========================  =========================
+=======================  =========================  ===================================
+transient                tran step and max step     length, and time points of LSCONV_X1
+                                                    at typ_1p20V_3p30V_25C and -40 C
+=======================  =========================  ===================================
+slow edges, slope        0.5 ns                     217 ns, 460 points
+slow edges, held         0.5 ns                     3.55 us, 7,217 points
+node sets                10 ns, at most 50 ns       2 us each
+wake-up, fast            0.5 ns                     111 ns, 242 points
+wake-up, slope           0.5 ns                     818 ns, 1,681 points
+wake-up, held            0.5 ns                     3.55 us, 7,218 points
+lowest VDDL, each step   0.1 ns, at most 0.25 ns    81 ns
+=======================  =========================  ===================================
 
 ngspice lands on every corner of a piecewise-linear source, so a held level
 that is reached in 0.5 ns is never crossed in one time step.

@@ -384,10 +384,10 @@ the sizing study (Sizing of the level shifters).
 Findings of the probes of the drawn shifters and the third review
 -----------------------------------------------------------------
 
-Held-out probes ran the extracted LSLC_X1 and LSCONV_X1 away from the locked
-corners, with real slow ramps, DC starts, wake-up ramps and mismatch, and a
-reviewer then read the changed plan. The cases below are theirs, each with
-the part of this project that covers it.
+The third review ran the extracted LSLC_X1 and LSCONV_X1 away from the locked
+corners, with real slow ramps, DC starts, wake-up ramps and mismatch, and then
+read the changed plan. The cases below are its findings, each with the part of
+this project that covers it.
 
 .. list-table::
    :header-rows: 1
