@@ -433,7 +433,7 @@ Skewed process corners
 ``tclsh study/process/run.tcl study/process/process.toml
 build/study/process/results.txt`` runs the standby and power-up benches with
 signoff sim at sf and fs, VDDH 3.6 V, VDDL 1.08 V, at -40 C and 125 C, which
-the locked corners do not reach. The power-up rows take 30 mismatch samples at
+the locked skewed corners, at a VDDL of 1.32 V, do not reach. The power-up rows take 30 mismatch samples at
 each. In that run, on the LSLC_X1 with the feedback stage, every row was met,
 and it took 2 min 46 s on eight cores shared with other jobs.
 
