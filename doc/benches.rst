@@ -98,12 +98,12 @@ the lowest VDDL that switched. A shifter that already switches at the bottom of
 the range reads 0.5 V.
 
 Each step's transient states a maximum step of 0.25 ns. Without one ngspice
-took 0.1 ns over the whole 81 ns, where the circuit moves for a few
-nanoseconds after each edge. A maximum step of 0.5 ns stopped on a time step
+kept its steps at 0.1 ns or less over the whole 81 ns, where the circuit moves
+for a few nanoseconds after each edge. A maximum step of 0.5 ns stopped on a time step
 too small in one mismatch sample at -40 C, where lat_n of LSLC_X1 hung near its
 switching point at 0.740 V, while 0.4 ns, 0.25 ns and 0.1 ns ran through with
-the same steps switching. On that sample 0.25 ns took 3.9 s against 5.3 s, and
-the half-step check holds the figure at 0.125 ns.
+the same steps switching. On that sample 0.25 ns took 3.9 s against 5.3 s.
+``make halfstep`` runs the bench again at 0.125 ns.
 
 Paper comparison
 ----------------
@@ -144,8 +144,8 @@ from VDDL to 0 V. The bench spends its fine time steps only in a window of
 Each sweep moves one copy, for the reason given under Wake-up.
 
 Nine more transients start both copies from node sets of lat and lat_n, each
-at 0, VDDH/2 or VDDH, given with .ic, as before. Copy r holds A high and copy
-f holds it low, and each transient runs 2 us.
+at 0, VDDH/2 or VDDH, given with .ic. Copy r holds A high and copy f holds it
+low, and each transient runs 2 us.
 
 =================  ===============================================================
 figure             meaning
@@ -292,9 +292,9 @@ vddl_min_lslc_x1       passes  vddl_min_v 0.6978 V at both
 vddl_min_lsconv_x1     passes  vddl_min_v 0.8740 V at both
 =====================  ======  ===============================================
 
-LSLC_X1 sits at the edge of its loop at this corner. signoff's own run of
-wake_lslc_x1 there, whose deck header loads the kit's other model sections
-too, gave 2 extra crossings at the stated step.
+LSLC_X1 sits at the edge of its loops at this corner, where its rows read no
+extra crossing at the stated step. A first version of the wake-up deck, with
+both supplies in one sweep, gave 2 extra crossings there in signoff's run.
 
 At sf_1p32V_3p60V_125C and 125 C, where LSLC_X1 oscillates,
 ``tclsh benches/halfstep.tcl slow_edge_lslc_x1 LSLC_X1 sf_1p32V_3p60V_125C
