@@ -452,7 +452,7 @@ this project that covers it.
      - The measured CPU time of one run of each bench and the budget table
        built from it (Specification benches, section Cost), and the row
        library:ci:signoff_budget of signoff/pending. Open: the mismatch
-       study, outside CI.
+       study, outside CI (library:study:mismatch).
    * - R26
      - With hysteresis in the input stage an operating point 60 mV before
        the trip can land on the switched branch, the copy then makes no
@@ -474,7 +474,7 @@ this project that covers it.
      - The island buffers outputs only, a 'tool:' row names exactly the
        1.2 V inputs, and the domain check fails on any other port without a
        BUFHV_X2 or INVHV cell.
-     - Open: the island block (library:cell rows and the island's issue).
+     - Open: the island block (library:block:island).
    * - R28
      - signoff's routed check fails a row cell that no block uses, and a
        synthesised island may leave some row cells out.
