@@ -135,9 +135,10 @@ from VDDL to 0 V. The bench spends its fine time steps only in a window of
 3. Run slope moves A through the window at the slope of a 1 us ramp from rail
    to rail, which takes 67 ns at a VDDL of 1.2 V. Run held holds A at 17
    levels 5 mV apart across the window for 0.2 us each. Each level is reached
-   in 0.5 ns. A held level stands in for a slower ramp, since a 1 ms ramp moves
-   A by only 0.24 mV in 0.2 us, and a sustained oscillation shows within a few
-   of its periods of tens of nanoseconds.
+   in 0.5 ns. For LSLC_X1 the held levels can step over the band of A in
+   which the cell oscillates, so that slower ramps of A fail at
+   typ_1p20V_3p30V_25C and at slow_1p08V_3p60V_125C, both at 125 C, where
+   the held levels read no extra crossing.
 4. After the window A goes to its rail in 50 ns, and the transient ends 100 ns
    later.
 
@@ -339,7 +340,11 @@ fast_1p32V_3p60V_m40C, 125  736 extra crossings             110 extra crossings
 sf_1p32V_3p60V_125C, 125    320 extra crossings             28 extra crossings
 fs_1p32V_3p00V_125C, 125    ngspice stops on a time step    0
                             too small in the held levels
-typ_1p20V_3p30V_25C, 125    0                               2 extra crossings
+typ_1p20V_3p30V_25C, 125    0 in the held levels, fails     2 extra crossings
+                            on slower ramps
+slow_1p08V_3p60V_125C, 125  0 in the held levels, fails     0 in the held levels, a
+                            on slower ramps                 double edge of X on a
+                                                            slower ramp
 ==========================  ==============================  =========================
 
 Every extra crossing of the wake-up bench is of copy lh, held low with A tied

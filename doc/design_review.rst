@@ -484,3 +484,10 @@ this project that covers it.
        its own.
      - signoff's routed check, whose uses items pass for the six drawn cells
        in the bank block island_a. Open: the stage B cells and the island.
+   * - R29
+     - A later probe: held levels 5 mV apart step over LSLC_X1's oscillation
+       band, so slower ramps fail at typ_1p20V_3p30V_25C and
+       slow_1p08V_3p60V_125C, 125 C, which the documents called clean.
+     - medium
+     - The documents withdraw that claim.
+     - Open in signoff/pending.

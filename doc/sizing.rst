@@ -325,9 +325,9 @@ also made one clean edge in every run, so these rows do not separate the three
 candidates that turn a pull-up off from its own node.
 
 These runs include the failing cases of R9. The 1 us ramps of A, the
-staircase that stands in for ramps of 10 us and longer, and the 10 us ramp and
-the staircase of VDDL ran at tt and at both ss corners, at -40 C and 125 C, and
-the feedback stage passed each of them.
+staircase of A, and the 10 us ramp and the staircase of VDDL ran at tt and at
+both ss corners, at -40 C and 125 C, and the feedback stage passed each of
+them.
 
 Per condition, the extra crossings of the first cell and the paper's
 arrangement were these (run robust).
